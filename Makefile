@@ -1,0 +1,70 @@
+# donut-sar: 10-bit 80 kS/s differential SAR ADC macro on SKY130
+
+PYTHON   ?= python3
+CONFIG   := signoff/donut_sar.toml
+SIM      := signoff sim $(CONFIG)
+CORNERS  := typical,slow,fast
+SEED     ?= 3
+JOBS     ?= 8
+
+COMPARATOR_BENCHES := cmp_noise cmp_offset cmp_energy cmp_delay
+BLOCK_BENCHES      := sampler_ron sampler_hold dacdrv_settle
+
+.PHONY: all setup build sim corners mc blocks tester test plot signoff \
+        layout model sndr datasheet logic flow clean
+
+all: build
+
+# SET-UP
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# BUILD
+build: build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_syn.v
+
+build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/sar_ctrl_syn.v: rtl/sar_ctrl.sv
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -p "read_slang $<; synth -top sar_ctrl -flatten; \
+	  dfflibmap -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
+	  abc -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
+	  opt_clean -purge; stat; write_verilog -noattr $@" | tee build/rtl/synth.log
+
+# BENCHES
+sim: setup build
+	$(SIM) adc --corner typical -j $(JOBS)
+
+corners: setup build
+	$(SIM) adc $(COMPARATOR_BENCHES) cmp_wave $(BLOCK_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS)
+
+mc: setup build
+	$(SIM) cmp_offset --corner typical --samples 40 -j $(JOBS)
+	$(SIM) testmode --corner typical --samples 2 -j $(JOBS)
+
+blocks: setup
+	$(SIM) $(BLOCK_BENCHES) cmp_delay --corner $(CORNERS) -j $(JOBS)
+
+tester: setup build
+	$(SIM) testmode --corner typical --samples 1 --seed $(SEED)
+
+plot: setup
+	$(SIM) cmp_wave --corner typical
+	$(PYTHON) scripts/plot_preamp.py build/signoff/donut_sar.sim.cmp_wave/spec/cmp_wave/typical/preamp.txt doc/preamp_nodes.png
+
+# TESTS
+test: setup build
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup build
+	signoff run $(CONFIG)
+
+# NOT BUILT YET
+layout model sndr datasheet logic flow:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+.subckt cdac a b
+R1 a b 1k
+.ends

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was read against the specification before any design work, by readers who had no part in it.
+They worked through concrete cases by reading and arithmetic, with single-device operating points of
+the kit for the PMOS thresholds and leakage. Every finding below was fixed in the plan. The last column
+names the test or run that covers it, and says so plainly where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - ss, 1.62 V, -40 C: a pfet_01v8 of 4/1 um has 1.13 V threshold against about 0.82 V of
+       source-gate voltage at VCM, so the comparator's PMOS pair, the sampler's PMOS and the driver's
+       VCM gate barely conduct.
+     - serious
+     - pfet_01v8_lvt for all three. The sampler's NMOS stays standard, since an LVT one of 10/0.15 um
+       leaks 3.2 nA at the fast corner.
+     - cmp_delay (decision at ±0.1 mV within the 469 ns half period, slow corner), sampler_ron (0 to
+       1.5 V at the slow corner), sampler_hold (droop at the fast corner), adc at the slow corner.
+   * - DR2
+     - Any decision at 1 mV: with a level hand-over the NMOS pair pulls both nodes below VDD/2, the
+       OR output falls and the PMOS tail turns back on. In oneway mode the comparator never decides.
+     - serious
+     - A phase latch set by the OR detector (by clk in oneway mode), cleared when clk falls, drives
+       both tails.
+     - cmp_energy, both modes at ±1 mV, 0 V and ±0.5 V: exactly one phase-latch edge per decision and
+       no vddp current after the hand-over, or the deck fails.
+   * - DR3
+     - model_agreement at ±95%: one code there is 0.21% of the array's gain, and the MIM unit moves by
+       ±18% between cap corners, so a model with nominal units and a constant parasitic misses by 1 to
+       3 LSB.
+     - serious
+     - The model takes the corner's unit and the top plate's charge against voltage from a DC sweep of
+       the transistor netlist.
+     - Not built yet: the model and its unit test (20 fF more top-plate capacitance moves the +95%
+       code by about one) come with the model. model_agreement stands in signoff/pending.
+   * - DR4
+     - DOUT[0] stuck, or an offset beyond the search range: the search converges to an end and reports
+       it. A 5 to 5 vote has no meaning.
+     - serious
+     - The tester applies ±30 mV first and needs opposite majorities, votes on nine decisions a frame,
+       and fails on a result within one step of an end.
+     - tests/test_tester.py on logs in tests/cases: a known offset of each sign, a garbled log,
+       all-zero and all-one logs, offsets beyond each end.
+   * - DR5
+     - sndr_slow at cap high: tracking distortion of the sampler and the voltage dependence of the
+       top-plate parasitic were missing from the budget.
+     - serious
+     - 3 um x 3 um units (10.2 pF a side), sampler budgeted by the even part of its on-resistance,
+       both lines in the noise budget.
+     - sampler_ron prints the even part at the slow corner. The sndr block runs and the model are not
+       built yet (signoff/pending).
+   * - DR6
+     - comparator_offset at typical: with the latch enabled at the hand-over the PMOS pair carries
+       nearly all the gain, which gives about 5 mV of offset.
+     - serious
+     - Current-limited PMOS tail, latch enabled only after the nodes fall 0.25 V or more below VDD/2,
+       budget lines for the gain split and each pair's area.
+     - cmp_offset over 40 seeds, and the gain split printed by cmp_noise at every corner.
+   * - DR7
+     - Every landing: each testmode seed is a whole-macro transient of 150 us or more, over the
+       default 30 minute time-out. A comparator fault cannot move once the comparator is drawn.
+     - serious
+     - Offsets by binary search with alterparam in one run, a tester search of about 12 frames,
+       minutes = 45 on adc and testmode, circuit faults aimed at sndr.
+     - The CPU time of each bench, printed as cpu_s by adc and testmode and recorded in the
+       README from the first full CI run. The planted faults are not built yet.
+   * - DR8
+     - The thermometer rule had its polarity reversed.
+     - minor
+     - k segments at dn on the P side for the 3-bit result k.
+     - adc at every corner. The logic bench, which models the arrays from charge conservation, is not
+       built yet.
+   * - DR9
+     - A 45% duty cycle leaves 469 ns a half period, not 520 ns.
+     - minor
+     - Budgets use 469 ns; the corner runs use 45% (slow) and 55% (fast) duty.
+     - adc at slow and fast, cmp_delay at the slow corner.
+   * - DR10
+     - Decision 0 is captured on the same edge that loads DOUT.
+     - minor
+     - DOUT[0] is loaded from q directly.
+     - adc: every code's LSB.
+   * - DR11
+     - An asynchronous reset could cut a cclk pulse short.
+     - minor
+     - The cclk gate register is reset synchronously.
+     - Not built yet: the reset test of the logic bench.
+   * - DR12
+     - Test mode firing during sampling would judge the tracking input.
+     - minor
+     - The comparator fires on ten clocks of twelve.
+     - testmode, which votes on the last nine of the ten decisions of each frame.
+   * - DR13
+     - Inputs beyond about 0.4 V a side park one preamp node near the OR gate's threshold.
+     - minor
+     - The phase latch keeps the PMOS tail off; the crowbar current is in the energy budget.
+     - cmp_energy at ±0.5 V.
+   * - DR14
+     - The top-plate parasitic shrinks the DAC's range, so codes clip before full scale.
+     - minor
+     - The datasheet states the range.
+     - Not built yet: the datasheet.
+   * - DR15
+     - ngspice keeps the first definition of a subcircuit, so the comparator alone and the macro may
+       not share one mismatch draw.
+     - minor
+     - Command decks include the kit header and the cell netlist before any file of their own, and
+       the comparator is the first instance in sar_analog and in the macro deck.
+     - testmode prints the threshold shift of one comparator device from both runs and fails when
+       they differ.

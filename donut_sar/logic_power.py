@@ -1,0 +1,98 @@
+"""Power of sar_ctrl: Yosys to sky130_fd_sc_hd, then OpenSTA at the activity of the macro run."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from donut_sar.macro_deck import CLOCK_PERIOD, ROOT
+
+LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+
+# Nearest characterised library to each corner's supply and temperature.
+CORNER_LIBRARY = {
+    "typical": "sky130_fd_sc_hd__tt_025C_1v80.lib",
+    "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+    "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib",
+}
+
+# Output pins drive the analog drivers and the macro pins: about 10 fF each.
+OUTPUT_LOAD_PF = 0.010
+
+
+def library_for(corner):
+    return LIBERTY / CORNER_LIBRARY[corner.name.split("_")[0]]
+
+
+def synthesise(folder, liberty):
+    netlist = folder / "sar_ctrl_syn.v"
+    script = "\n".join([
+        f"read_slang {ROOT / 'rtl' / 'sar_ctrl.sv'}",
+        "synth -top sar_ctrl -flatten",
+        f"dfflibmap -liberty {liberty}",
+        f"abc -liberty {liberty}",
+        "setundef -zero",
+        "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO",
+        "opt_clean -purge",
+        "splitnets -ports",
+        f"write_verilog -noattr -noexpr -nohex -nodec {netlist}",
+        "stat",
+    ])
+    (folder / "synth.ys").write_text(script + "\n")
+    env = dict(os.environ, TMPDIR="/tmp")
+    with open(folder / "synth.log", "w") as log:
+        subprocess.run(["yosys", "-q", "-s", str(folder / "synth.ys")], cwd=folder,
+                       stdout=log, stderr=subprocess.STDOUT, check=True, env=env)
+    return netlist
+
+
+def report_power(folder, liberty, netlist, vcd):
+    script = "\n".join([
+        f"read_liberty {liberty}",
+        f"read_verilog {netlist}",
+        "link_design sar_ctrl",
+        f"create_clock -name clk -period {CLOCK_PERIOD * 1e9:.4f} [get_ports clk]",
+        "set_input_transition 2.0 [all_inputs]",
+        f"set_load {OUTPUT_LOAD_PF} [all_outputs]",
+        f"read_vcd -scope sar_ctrl_cosim/control {vcd}",
+        "report_activity_annotation",
+        "report_power -digits 6",
+        "exit",
+    ])
+    (folder / "power.tcl").write_text(script + "\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(folder / "power.tcl")], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "power.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"OpenSTA failed, see {folder / 'power.log'}")
+    return result.stdout
+
+
+def total_power_w(report):
+    """The Total row of report_power: internal, switching, leakage, total in watts."""
+    for line in report.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "Total" and len(fields) >= 5:
+            return float(fields[4])
+    raise RuntimeError("report_power printed no Total row")
+
+
+def annotated_share(report):
+    """Share of the pins whose activity came from the VCD."""
+    match = re.search(r"^\s*All\s+(\d+)\s+(\d+)\s+(\d+)", report, re.MULTILINE)
+    if not match:
+        raise RuntimeError("report_activity_annotation printed no All row")
+    total, annotated = int(match.group(1)), int(match.group(2))
+    return annotated / total if total else 0.0
+
+
+def logic_power_uw(folder, corner, start, stop):
+    """report_power of the synthesised controller with the run's VCD, in uW."""
+    vcd = Path(folder) / "sar_ctrl.vcd"
+    if not vcd.exists():
+        raise RuntimeError(f"{vcd} was not written by the run")
+    liberty = library_for(corner)
+    netlist = synthesise(Path(folder), liberty)
+    report = report_power(Path(folder), liberty, netlist, vcd)
+    print(f"logic_annotated_pct = {100 * annotated_share(report):.1f}")
+    return total_power_w(report) * 1e6

@@ -76,8 +76,8 @@ def main():
         if abs(sample - level) > 0.02:
             raise RuntimeError(f"input {sample:.4f} V at a sampling instant, {level:.4f} V expected")
 
-    inl, slope, intercept = measure.best_fit_inl(levels, codes)
-    gain = measure.gain_error_pct(slope, corner.vref)
+    inl = measure.inl_lsb(levels, codes)
+    gain = measure.gain_error_pct(levels, codes, corner.vref)
 
     start = instants[0] - 1.5 * CLOCK_PERIOD
     stop = start + LEVELS * FRAME
@@ -85,11 +85,11 @@ def main():
     analog = 0.0
     for name, (voltage, current) in POWER_PINS.items():
         # ngspice gives a source's current flowing into its + node, so negate it.
-        pin = measure.pin_power(waves["time"][window], waves[voltage][window],
-                                -waves[current][window])
+        pin = measure.mean_power(waves["time"][window], waves[voltage][window],
+                                 -waves[current][window])
         print(f"power_{name}_uw = {pin * 1e6:.4f}")
         analog += pin
-    logic = logic_power_uw(folder, corner, start, stop)
+    logic = logic_power_uw(folder, corner)
 
     for level, code in zip(levels, codes):
         print(f"# level {level * 1e3:+9.2f} mV  code {code:4d}")

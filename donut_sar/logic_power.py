@@ -77,16 +77,18 @@ def total_power_w(report):
     raise RuntimeError("report_power printed no Total row")
 
 
-def annotated_share(report):
-    """Share of the pins whose activity came from the VCD."""
-    match = re.search(r"^\s*All\s+(\d+)\s+(\d+)\s+(\d+)", report, re.MULTILINE)
-    if not match:
-        raise RuntimeError("report_activity_annotation printed no All row")
-    total, annotated = int(match.group(1)), int(match.group(2))
-    return annotated / total if total else 0.0
+def annotation(report):
+    """Pins whose activity came from the VCD, and pins left to OpenSTA's propagation."""
+    counts = {}
+    for key in ("vcd", "unannotated"):
+        match = re.search(rf"^\s*{key}\s+(\d+)\s*$", report, re.MULTILINE)
+        if not match:
+            raise RuntimeError(f"report_activity_annotation printed no {key} row")
+        counts[key] = int(match.group(1))
+    return counts["vcd"], counts["unannotated"]
 
 
-def logic_power_uw(folder, corner, start, stop):
+def logic_power_uw(folder, corner):
     """report_power of the synthesised controller with the run's VCD, in uW."""
     vcd = Path(folder) / "sar_ctrl.vcd"
     if not vcd.exists():
@@ -94,5 +96,6 @@ def logic_power_uw(folder, corner, start, stop):
     liberty = library_for(corner)
     netlist = synthesise(Path(folder), liberty)
     report = report_power(Path(folder), liberty, netlist, vcd)
-    print(f"logic_annotated_pct = {100 * annotated_share(report):.1f}")
+    from_vcd, propagated = annotation(report)
+    print(f"# logic activity: {from_vcd} pins from the VCD, {propagated} propagated by OpenSTA")
     return total_power_w(report) * 1e6

@@ -141,6 +141,7 @@ def deck_text(corner, stimulus, image):
         f"Ain [{analog_in}] [{digital_in}] to_logic",
         f".model to_logic adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
         "rise_delay=100p fall_delay=100p)",
+        "* Output nodes follow the wrapper's ports in order, most significant bit first.",
         f"Actrl [{digital_in}] [{digital_out}] controller",
         f'.model controller d_cosim simulation="ivlng" sim_args=["{image}"]',
         f"Aout [{digital_out}] [{' '.join(outputs)}] from_logic",

@@ -1,9 +1,10 @@
-// Single-vector wrapper of sar_ctrl for ngspice's d_cosim.
+// Wrapper of sar_ctrl for ngspice's d_cosim, with one input vector and two output vectors.
 `timescale 1ns/1ps
 
 module sar_ctrl_cosim (
-  input  logic [13:0] din,      // {clk, rst_n, tm, q, dtest[9:0]}
-  output logic [38:0] dout_all  // {up[12:0], dn[12:0], smp, cclk, eoc, dout[9:0]}
+  input  logic [13:0] din,    // {clk, rst_n, tm, q, dtest[9:0]}
+  output logic [25:0] drive,  // {up[12:0], dn[12:0]}
+  output logic [12:0] pins    // {smp, cclk, eoc, dout[9:0]}
 );
 
   logic [12:0] up;
@@ -27,6 +28,16 @@ module sar_ctrl_cosim (
     .dout  (dout)
   );
 
-  assign dout_all = {up, dn, smp, cclk, eoc, dout};
+  // Two output vectors: the Icarus bridge of d_cosim stalls on a vector wider than 32 bits.
+  assign drive = {up, dn};
+  assign pins  = {smp, cclk, eoc, dout};
+
+`ifdef DUMP_VCD
+  // Activity for OpenSTA's power report, written in the run folder.
+  initial begin
+    $dumpfile("sar_ctrl.vcd");
+    $dumpvars(0, control);
+  end
+`endif
 
 endmodule

@@ -20,7 +20,10 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # BUILD
-build: build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_syn.v
+build: circuits/cdac.spice build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_syn.v
+
+circuits/cdac.spice: circuits/make_cdac.py
+	$(PYTHON) $<
 
 build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	mkdir -p build/rtl

@@ -56,6 +56,7 @@ class Stimulus:
     dtest: int = 512
     saved: list = field(default_factory=list)
     dump_vcd: bool = False
+    steered: bool = False         # DC inputs altered between frames, no .control
 
 
 def compile_logic(folder, dump_vcd=False):
@@ -76,6 +77,12 @@ def pwl(points, edge=2e-9):
         text.append(f"{time:.9g} {before:.6g}")
         text.append(f"{time + edge:.9g} {after:.6g}")
     return " ".join(text)
+
+
+def input_source(name, node, points, steered):
+    if steered:
+        return f"{name} {node} 0 dc {points[0][1]:.6g}"
+    return f"{name} {node} 0 pwl({pwl(points)})"
 
 
 def clock_source(corner):
@@ -113,9 +120,9 @@ def deck_text(corner, stimulus, image):
         "Rcm vcm_src vcm 100",
         "",
         "* INPUT",
-        f"Vinp vinp_src 0 pwl({pwl(plus)})",
+        input_source("Vinp", "vinp_src", plus, stimulus.steered),
         "Rinp vinp_src vinp 100",
-        f"Vinn vinn_src 0 pwl({pwl(minus)})",
+        input_source("Vinn", "vinn_src", minus, stimulus.steered),
         "Rinn vinn_src vinn 100",
         "",
         "* CLOCK AND STATIC LOGIC INPUTS",
@@ -152,9 +159,10 @@ def deck_text(corner, stimulus, image):
     for bit in range(10):
         lines.append(f"Cdout{bit} dout{bit} 0 10f")
     lines.append("Ceoc eoc 0 10f")
+    lines += ["", ".options method=gear"]
+    if stimulus.steered:
+        return "\n".join(lines + [".end"]) + "\n"
     lines += [
-        "",
-        ".options method=gear",
         ".control",
         "set num_threads=1",
         f"save {saved}",

@@ -51,7 +51,7 @@ blocks: setup
 	$(SIM) $(BLOCK_BENCHES) cmp_delay --corner $(CORNERS) -j $(JOBS)
 
 tester: setup build
-	$(SIM) testmode --corner typical --samples 1 --seed $(SEED)
+	$(SIM) testmode --corner typical --samples 2 --seed $(SEED) -j 2
 
 plot: setup
 	$(SIM) cmp_wave --corner typical

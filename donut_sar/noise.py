@@ -7,7 +7,7 @@ import numpy as np
 
 from donut_sar.waves import edges, read_waves
 
-TRANSIENT = "noise_tran.txt"
+TRANSIENTS = ("noise_tran_pos.txt", "noise_tran_neg.txt")
 SPECTRA = {"pmos": "noise_pmos.txt", "nmos": "noise_nmos.txt"}
 TRANSIENT_NAMES = ["v(clk)", "v(xdut.phase)", "v(xdut.xp)", "v(xdut.xn)", "v(rdy)"]
 WARM_UP = 1.3e-6  # the deck's first decision only settles the preamp
@@ -65,13 +65,12 @@ def combined_noise(phases):
     return float(np.sqrt(np.sum((shares * sigmas) ** 2)))
 
 
-def gain_split(waves, threshold, after=0.0, polarity=-1):
-    """Phase durations and the PMOS share of the differential signal at the latch.
+def decision(waves, threshold, after=0.0, polarity=-1):
+    """Edges and preamp split of the first decision after the given time.
 
-    The decision is the first clock rise after the given time. The PMOS phase runs from the
-    clock rise to the phase-latch edge, and the NMOS phase from there to the largest
-    differential of the input's polarity before rdy rises. The latch's kickback then drives
-    the preamp nodes the other way, so the search ignores the opposite sign. A positive
+    The PMOS phase runs from the clock rise to the phase-latch edge, and the NMOS phase from there
+    to the largest split of the input's polarity before rdy rises. The latch's kickback then
+    drives the preamp nodes the other way, so the search ignores the opposite sign. A positive
     input (inp above inn) takes xp below xn, which is polarity -1.
     """
     time = waves["time"]
@@ -92,23 +91,41 @@ def gain_split(waves, threshold, after=0.0, polarity=-1):
     if np.count_nonzero(window) < 2:
         raise RuntimeError("too few points between the hand-over and the decision")
     peak = np.argmax(polarity * difference[window])
-    latch_time = time[window][peak]
-    at_handover = float(np.interp(handover, time, difference))
     at_latch = float(difference[window][peak])
-
     if polarity * at_latch <= 0:
         raise RuntimeError("the preamp nodes never split in the input's direction")
-    share = at_handover / at_latch
+    common = (waves["v(xdut.xp)"] + waves["v(xdut.xn)"]) / 2
+    return {
+        "pmos_time": handover - start,
+        "nmos_time": time[window][peak] - handover,
+        "at_handover": float(np.interp(handover, time, difference)),
+        "at_latch": at_latch,
+        "latch_level": float(common[window][peak]),
+    }
+
+
+def gain_split(positive, negative, threshold, after=0.0):
+    """PMOS share of the signal at the latch, from decisions at +vin and -vin.
+
+    Taking the difference of the two runs removes the preamp's systematic split, which at a
+    fraction of a millivolt is as large as the signal.
+    """
+    up = decision(positive, threshold, after, polarity=-1)
+    down = decision(negative, threshold, after, polarity=1)
+    share = (up["at_handover"] - down["at_handover"]) / (up["at_latch"] - down["at_latch"])
     if not 0 < share < 1:
         raise RuntimeError(f"PMOS share {share:.3f} is outside 0 to 1, so the phases do not add")
-    return {"pmos_time": handover - start, "nmos_time": latch_time - handover, "pmos_share": share}
+    split = {name: (up[name] + down[name]) / 2 for name in ("pmos_time", "nmos_time", "latch_level")}
+    split["pmos_share"] = share
+    return split
 
 
 # BENCH
 
 def estimate(directory, vdd, after):
-    waves = read_waves(os.path.join(directory, TRANSIENT), TRANSIENT_NAMES)
-    split = gain_split(waves, vdd / 2, after)
+    positive, negative = (read_waves(os.path.join(directory, name), TRANSIENT_NAMES)
+                          for name in TRANSIENTS)
+    split = gain_split(positive, negative, vdd / 2, after)
     densities = {}
     sigmas = {}
     for phase, name in SPECTRA.items():
@@ -121,6 +138,7 @@ def estimate(directory, vdd, after):
     return {
         "noise_mv": total * 1e3,
         "pmos_share_pct": share * 100,
+        "latch_below_half_v": vdd / 2 - split["latch_level"],
         "pmos_window_ns": split["pmos_time"] * 1e9,
         "nmos_window_ns": split["nmos_time"] * 1e9,
         "pmos_density_nv": densities["pmos"] * 1e9,

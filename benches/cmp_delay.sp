@@ -1,0 +1,76 @@
+comparator decision delay at 0.1 mV
+
+XDUT inp inn clk oneway q rdy vddp vdd vss comparator
+
+* SUPPLIES
+VSS vss 0 0
+VDD vdds 0 {vdd}
+RDD vdds vdd 1
+VDDP vdd vddp 0
+VCM vcms 0 {vcm}
+RCM vcms vcm 100
+
+* INPUTS
+* A warm-up decision at -0.1 mV, then +0.1, -0.1 and +0.1 mV, each step 300 ns before its clock.
+.param vin=0.1m period=1.0417u high=469n start=300n
+.param t1={start+period-300n} t2={t1+period} t3={t2+period}
+VIP inps 0 PWL(0 {vcm-vin/2} {t1} {vcm-vin/2} {t1+2n} {vcm+vin/2} {t2} {vcm+vin/2} {t2+2n} {vcm-vin/2}
++ {t3} {vcm-vin/2} {t3+2n} {vcm+vin/2})
+VIN inns 0 PWL(0 {vcm+vin/2} {t1} {vcm+vin/2} {t1+2n} {vcm-vin/2} {t2} {vcm-vin/2} {t2+2n} {vcm+vin/2}
++ {t3} {vcm+vin/2} {t3+2n} {vcm-vin/2})
+RIP inps inp 100
+RIN inns inn 100
+XCAP inp vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+XCAN inn vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+
+* CLOCK
+* 45% duty, so the comparator has its shortest high phase.
+VCK cks 0 PULSE(0 {vdd} {start} 2n 2n {high} {period})
+RCK cks clk 50
+VOW oneway 0 0
+
+* LOADS
+* q and rdy each run about 40 um to the controller and a flip-flop input, 2 fF each.
+CLQ q vss 6f
+CLR rdy vss 6f
+
+.option method=gear
+.save v(vdd) v(clk) v(q) v(rdy)
+
+.control
+tran 0.05n 3.9u
+let half = v(vdd)[0] / 2
+let period = 1.0417u
+let start = 300n
+let high = 469n
+let worst = 0
+let errors = 0
+let k = 1
+while k < 4
+  let t0 = start + k * period - 10n
+  meas tran clock_edge when v(clk)=$&half rise=1 from=$&t0
+  meas tran ready_edge when v(rdy)=$&half rise=1 from=$&t0
+  let delay = ready_edge - clock_edge
+  if delay > worst
+    let worst = delay
+  end
+
+  * q must follow the input's sign, 1 for +0.1 mV
+  let tq = clock_edge + high - 10n
+  meas tran qlevel find v(q) at=$&tq
+  let bit = qlevel gt half
+  let expected = k - 2 * floor(k / 2)
+  if bit <> expected
+    echo "error: decision $&k is $&bit"
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+let delay_ns = worst * 1e9
+let margin_ns = (high - worst) * 1e9
+if errors = 0
+  echo "delay_ns = $&delay_ns"
+  echo "delay_margin_ns = $&margin_ns"
+end
+.endc
+.end

@@ -1,0 +1,45 @@
+# Design failures
+
+Each note gives what failed, where it was seen, the cause and the fix. Open ones are also rows of
+signoff/pending.
+
+## Controller cosimulation stalled at time zero
+
+The first whole-macro deck never left its first time step, with the stub analog cells as well as
+the real ones. The Icarus bridge of d_cosim spun inside its step function. Bisection on the output
+bits showed that a single 39-bit output vector stalls whenever one of its bits 7 to 31 is high,
+while vectors of 32 bits or less run normally. sar_ctrl_cosim now has two output vectors, up and dn
+(26 bits) and the pin group (13 bits). A pattern test confirmed that the 39 nodes of the d_cosim
+instance still follow the two ports in order, most significant bit first.
+
+## DAC driver too slow from VREF to VCM at the slow corner
+
+dacdrv_settle at ss, 1.62 V, -40 C missed the 300 ns settling of a 64-unit segment by 2.7 LSB. The
+LVT transmission gate to VCM was 0.42 um wide and has little overdrive at 0.75 V (0.75 V against a
+0.67 V PMOS threshold). It is now 1.5 um (NMOS) and 1 um (PMOS), and settles to 0.08 LSB in 100 ns.
+
+## Sampler gate lifted off VSS in hold at the fast corner
+
+sampler_hold at ff, 85 C showed twice the expected switch leakage. The 2 um pull-up of the NMOS
+switch gate leaked enough against the long-channel release stack to hold gn 27 mV above VSS. The
+pull-up is now of minimum width.
+
+## Sampler differential injection above its budget (open)
+
+sampler_ron measured 0.73 to 1.03 LSB of differential injection at ±95% of full scale with release
+stacks of three NMOS and two PMOS devices of 10 um. Eight and three devices bring it to 0.31 LSB at
+typical, 0.42 LSB at slow and 0.15 LSB at fast, against the block budget of 0.2 LSB. The NMOS and
+LVT PMOS stacks do not track over the corners, so no single ratio holds all three. Half-size dummy
+switches reached 0.18 to 0.30 LSB but add about 200 fF of voltage-dependent capacitance to each top
+plate, so they were not kept. The injection is common to every conversion of a level and mostly
+shows as gain and offset. It stays listed in signoff/pending.
+
+## Sampler hold fails at fast process, 85 C and 1.62 V (open)
+
+A run of sampler_hold at ff and 85 C with the supply at its 1.62 V minimum (inside the specified
+ranges, though no signoff corner has it) drooped by 268 LSB over a frame. The LVT PMOS switch has its
+gate at VDD while the held input can sit at 1.5 V, so it is off by only 0.12 V and the 65 um device
+leaks about 0.5 uA. A narrower LVT device cannot meet the on-resistance row at the slow corner, and a
+standard PMOS brings back the dead band of DR1. The fix is an architecture change (a bootstrapped
+NMOS switch, or a PMOS gate driven above VDD in hold) and needs the same review as the plan. It is
+listed in signoff/pending.

@@ -48,8 +48,16 @@ let errors = 0
 let k = 1
 while k < 4
   let t0 = start + k * period - 10n
+
+  * A failed measure keeps its old value, so both start before the window.
+  let clock_edge = -1
+  let ready_edge = -1
   meas tran clock_edge when v(clk)=$&half rise=1 from=$&t0
   meas tran ready_edge when v(rdy)=$&half rise=1 from=$&t0
+  if (clock_edge < t0) | (ready_edge < clock_edge)
+    echo "error: no clock edge or no decision in cycle $&k"
+    let errors = errors + 1
+  end
   let delay = ready_edge - clock_edge
   if delay > worst
     let worst = delay

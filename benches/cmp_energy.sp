@@ -105,7 +105,14 @@ foreach mode 0 1
     end
 
     * No preamp charge after the hand-over
+    let handover = -1
     meas tran handover when v(xdut.phase)=$&half rise=1 from=$&t0 to=$&t1
+    if handover < t0
+      echo "error: no hand-over in decision $k, mode $mode"
+      let count = $failures + 1
+      set failures = "$&count"
+      let handover = t0
+    end
     let h0 = handover + 5n
     let h1 = handover + 100n
     meas tran late_charge integ ipre from=$&h0 to=$&h1

@@ -58,9 +58,15 @@ tran 0.05n 1.9u
 wrdata noise_tran_pos.txt v(clk) v(xdut.phase) v(xdut.xp) v(xdut.xn) v(rdy)
 let half = v(vdd)[0] / 2
 let t0 = 1.3u
+let clock_rise = -1
+let handover = -1
+let ready = -1
 meas tran clock_rise when v(clk)=$&half rise=1 from=$&t0
 meas tran handover when v(xdut.phase)=$&half rise=1 from=$&t0
 meas tran ready when v(rdy)=$&half rise=1 from=$&t0
+if (clock_rise < t0) | (handover < clock_rise) | (ready < handover)
+  echo "error: the decision has no clock rise, hand-over or rdy edge in order"
+end
 let common = (v(xdut.xp) + v(xdut.xn)) / 2
 meas tran pmos_level avg common from=$&clock_rise to=$&handover
 meas tran nmos_level avg common from=$&handover to=$&ready

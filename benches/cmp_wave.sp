@@ -37,12 +37,21 @@ CLR rdy vss 6f
 tran 0.05n 1.5u
 wrdata preamp.txt v(clk) v(xdut.xp) v(xdut.xn) v(xdut.phase) v(rdy)
 let half = v(vdd)[0] / 2
+
+* A failed measure keeps its old value, so each starts at -1.
+let clock_edge = -1
+let handover = -1
+let ready = -1
 meas tran clock_edge when v(clk)=$&half rise=2
 meas tran handover when v(xdut.phase)=$&half rise=2
 meas tran ready when v(rdy)=$&half rise=2
-let pmos_phase_ns = (handover - clock_edge) * 1e9
-let decision_ns = (ready - clock_edge) * 1e9
-echo "pmos_phase_ns = $&pmos_phase_ns"
-echo "decision_ns = $&decision_ns"
+if (clock_edge > 0) & (handover > clock_edge) & (ready > handover)
+  let pmos_phase_ns = (handover - clock_edge) * 1e9
+  let decision_ns = (ready - clock_edge) * 1e9
+  echo "pmos_phase_ns = $&pmos_phase_ns"
+  echo "decision_ns = $&decision_ns"
+else
+  echo "error: the second decision has no clock edge, hand-over or rdy edge in order"
+end
 .endc
 .end

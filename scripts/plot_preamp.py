@@ -49,7 +49,7 @@ def main():
     nodes.plot(time_ns, waves["rdy"][window], color="0.2", linewidth=0.8, label="rdy")
     nodes.set_ylabel("V")
     nodes.legend(loc="upper right", fontsize=7, ncol=2)
-    nodes.set_title("Preamp nodes, +1 mV input, typical corner", fontsize=9)
+    nodes.set_title("Preamp nodes, +1 mV input, typical corner, schematic (cmp_wave)", fontsize=9)
 
     split.plot(time_ns, 1e3 * (waves["xp"][window] - waves["xn"][window]), color="C3")
     split.set_ylabel("xp - xn (mV)")

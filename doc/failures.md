@@ -43,3 +43,23 @@ leaks about 0.5 uA. A narrower LVT device cannot meet the on-resistance row at t
 standard PMOS brings back the dead band of DR1. The fix is an architecture change (a bootstrapped
 NMOS switch, or a PMOS gate driven above VDD in hold) and needs the same review as the plan. It is
 listed in signoff/pending.
+
+## Comparator-alone deck of testmode left VSS floating
+
+The first testmode run on the transistor comparator stopped with no trip point within ±30 mV. q and
+rdy sat at VDD before the first clock edge. The comparator-alone deck tied the comparator's VSS and
+oneway pins to a net named vss that no source held, so the whole cell floated. Both pins now go to
+ground, as in the macro deck.
+
+## cmp_noise read the spectrum from a fixed plot name
+
+cmp_noise selected the spectrum by a fixed plot name (noise1). ngspice numbers its plots across
+analyses, so after two transients and an operating point the spectrum was noise2 and the bench gave
+no figure. The deck now takes the plot before the integrated noise.
+
+## Failed measures kept their old values
+
+A failed `meas` in ngspice keeps the value of the previous one. In cmp_delay a missing rdy edge in
+one cycle would have given a negative delay, which the worst-case search ignores. cmp_delay,
+cmp_wave, cmp_energy and cmp_noise now set each measured edge to -1 first and fail when it is not
+found in order.

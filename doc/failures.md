@@ -63,3 +63,39 @@ A failed `meas` in ngspice keeps the value of the previous one. In cmp_delay a m
 one cycle would have given a negative delay, which the worst-case search ignores. cmp_delay,
 cmp_wave, cmp_energy and cmp_noise now set each measured edge to -1 first and fail when it is not
 found in order.
+
+## Comparator energy above 300 fJ a decision
+
+The first comparator took 379 fJ in its worst bi-directional decision at typical (cmp_energy,
+schematic), against the 300 fJ row. Integrating each group's supply current at -1 mV gave 148 fJ in
+the preamp, 66 fJ in the regenerative latch, 37 fJ in the phase latch, 32 fJ in the OR detector,
+28 fJ in the rdy gate and the rest in the output inverters, the SR latch and the clock and tail-gate
+logic. Three recorded attempts, each measured with cmp_energy at typical:
+
+- The detector stacks now pull phaseb down directly against a keeper of about 1.4 uA, which phase
+  and oneway cut off. The clock inverter, the precharge gate and the tail NAND3 went, with series
+  switches in the PMOS tail instead, and the latches are of minimum size. This gave 280.5 fJ, but the
+  PMOS share of the signal rose to 58.5%, above the 50% line of the offset budget.
+- The NMOS pair went from 4/2 to 4/1 um, since its channel charge is refilled from vddp in every PMOS
+  phase. This gave 255.8 fJ and a 47.4% PMOS share, but an offset sigma of 4.43 mV (cmp_offset, 40
+  seeds). The lower preamp gain let the minimum-size latch devices reach the input.
+- XLI became 0.42/0.6 um and XLP 0.42/1 um, which halves the latch mismatch for little node
+  capacitance. This gave 284.1 fJ, an offset sigma of 2.76 mV and a 43.1% PMOS share, with every
+  check of cmp_energy, cmp_delay, cmp_noise and cmp_offset still passing. The worst decision is now
+  the one at 0 V, whose q toggle charges the 6 fF output load.
+
+The margin is 16 fJ on the schematic, and the row is judged on the extracted comparator, which adds
+wire capacitance. The offset budget of the plan leaves out the latch devices. The NMOS pair is now
+4 um2 a device, not the 8 um2 of the plan, and gives about 2 mV of the offset by a per-device
+estimate. The first comparator's 39% PMOS share was partly read at a kick of the old detector on
+the preamp nodes, and was about 53% just before the hand-over.
+
+## Preamp charge after the hand-over at the fast corner (open)
+
+cmp_energy at ff, 1.98 V, 85 C found 3.22% of the preamp's charge drawn from vddp in the 100 ns
+after the hand-over of the +0.5 V decision, against the deck's 3% check, so the deck prints no
+figure at that corner. The charge is about 1.8 fC, the PMOS tail limiter's drain refilling after
+its phase switch opens, and the +0.5 V decision has the smallest preamp charge to divide it by.
+Moving the phase switch to the VDDP side of the limiter passed the check but raised the typical
+energy from 284 to 317 fJ, because the limiter's source then swings with every decision. It was not
+kept, and the miss stands in signoff/pending.

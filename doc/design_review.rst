@@ -116,3 +116,22 @@ names the test or run that covers it, and says so plainly where that part is not
        the comparator is the first instance in sar_analog and in the macro deck.
      - testmode prints the threshold shift of one comparator device from both runs and fails when
        they differ.
+
+State at the first full run
+---------------------------
+
+These results are from `signoff run signoff/donut_sar.toml` on commit cbea1c1 and from `signoff sim`
+runs of the block benches on the same circuits, all on the schematic.
+
+- DR1: adc converts at slow (0.43 LSB) and fast (0.58 LSB), cmp_delay decides at 0.1 mV in 104.8 ns
+  at slow, sampler_ron gives at most 572 ohm and an even part of 297 ohm at slow, and sampler_hold
+  droops 0.059 LSB at fast. All are inside their limits.
+- DR2: cmp_energy finds exactly one phase-latch pulse in every decision at every corner. At fast the
+  preamp draws 3.22% of its charge after the hand-over at +0.5 V, against the deck's 3% check, so
+  that corner stays open (doc/failures.md).
+- DR4: the tester's tests pass, and testmode reads both seeds within 0.5 mV of the comparator alone.
+- DR6: the PMOS share of the signal is 43.1% at typical, 50.1% at slow and 40.6% at fast, the latch
+  releases 0.50 V or more below VDD/2, and the offset sigma over 40 seeds is 2.80 mV.
+- DR7: adc takes about 22 CPU minutes a corner and testmode about 23 a seed, inside 45 minutes.
+- DR15: testmode printed the same threshold shift of the comparator's first device alone and in the
+  macro for both seeds.

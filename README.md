@@ -19,7 +19,38 @@ the DAC at a code and puts every comparator decision on DOUT[0], so a tester can
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (junction areas and estimated wire loads, no extracted
+layout), made by `signoff run signoff/donut_sar.toml` on commit cbea1c1 unless the last column names
+a `signoff sim` run of a block bench on the same circuits. The model is not built yet, so no figure
+comes from it.
+
+| row | figure | typical | limit | margin | slow | fast | run |
+|---|---|---|---|---|---|---|---|
+| conversion_typical, conversion | adc.inl_lsb | 0.75 LSB | 2 LSB | 1.25 LSB | 0.43 | 0.58 | signoff run |
+| gain_error (reported) | adc.gain_error_pct | 1.90% | none | | 1.67 | 2.16 | signoff run |
+| power | adc.power_uw | 3.68 uW | 25 uW | 21.3 uW | 3.15 | 8.46 | signoff run |
+| comparator_noise | cmp_noise.noise_mv | 0.238 mV rms | 1.0 mV rms | 0.762 mV | 0.165 | 0.294 | signoff run |
+| comparator_offset | cmp_offset.offset_mv, sigma of 40 seeds | 2.80 mV | 5 mV | 2.20 mV | | | signoff run |
+| comparator_energy | cmp_energy.energy_fj | 284.1 fJ | 300 fJ | 15.9 fJ | 200.6 | no figure | signoff run |
+| preamp_energy (stretch) | cmp_energy.preamp_ratio_pct | 29.3% | 60% | 30.7% | 56.1 | no figure | signoff run |
+| testmode_offset | testmode.offset_error_mv, worst of 2 seeds | 0.496 mV | 1.0 mV | 0.504 mV | | | signoff run |
+| sndr_slow, sndr_typical, model_agreement | | not built | | | | | |
+
+The power at typical is 1.11 uW of analog power (0.50 uW from VDD, 0.61 uW from VREF, nothing net
+from VCM) and 2.57 uW of logic power from OpenSTA at the run's activity. At fast the cmp_energy deck
+fails its hand-over check (see Status).
+
+| block bench | figure | typical | slow | fast | budget | run |
+|---|---|---|---|---|---|---|
+| cmp_delay | decision at 0.1 mV | 50.8 ns | 104.8 ns | 33.9 ns | 100 ns at slow, 469 ns limit | signoff sim |
+| cmp_noise | PMOS share of the signal | 43.1% | 50.1% | 40.6% | at most 50% | signoff run |
+| cmp_noise | latch release below VDD/2 | 0.55 V | 0.50 V | 0.61 V | at least 0.25 V | signoff run |
+| sampler_ron | worst on-resistance, 0 to 1.5 V | 132 ohm | 572 ohm | 88 ohm | 1 kohm at slow | signoff sim |
+| sampler_ron | even part of the on-resistance | 42 ohm | 297 ohm | 31 ohm | 300 ohm at slow | signoff sim |
+| sampler_ron | differential injection | 0.31 LSB | 0.42 LSB | 0.15 LSB | 0.2 LSB | signoff sim |
+| sampler_hold | droop over a frame | 0.077 LSB | 0.062 LSB | 0.059 LSB | 0.1 LSB at fast | signoff sim |
+| dacdrv_settle | 64-unit segment error after 300 ns | 2e-11 LSB | 2e-9 LSB | 1e-9 LSB | 0.25 LSB at slow | signoff sim |
+| dacdrv_settle | break-before-make gap | 0.19 ns | 0.32 ns | 0.13 ns | above zero | signoff sim |
 
 ## Pins
 
@@ -84,7 +115,9 @@ are not built yet. CI (.ci/run) installs its packages, builds the logic, runs `m
 
 Every bench feeds the macro's pins through the same source impedances: VDD behind 1 ohm, VREF behind
 10 ohm, VCM behind 100 ohm, each input behind 100 ohm with 2 ns steps, and CLK from 0 to VDD with
-2 ns edges behind 50 ohm, at 45% duty in the slow corner and 55% in the fast one.
+2 ns edges behind 50 ohm. The whole-macro decks run it at 45% duty in the slow corner, 50% at
+typical and 55% in the fast one, and the comparator decks at 45%, its shortest high phase, at every
+corner.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 a transient, so cmp_noise takes the input-referred white density from .noise at each phase's
@@ -107,4 +140,24 @@ steers one ngspice run frame by frame through ngspice's shared library.
 
 ## Status
 
-STATUS
+The whole macro converts on transistors at all three corners, and every row that has a bench is
+met at typical. The sign-off run ends in SIGNOFF OPEN, so the macro is not signed off. What is not
+met or not built yet is listed in signoff/pending, which CI prints:
+
+- the model, the sndr bench and the model_agreement figure
+- the logic bench, the reset test and the OpenROAD flow of sar_ctrl
+- the drawn comparator, so noise and energy are not yet judged on an extracted layout
+- the datasheet and the four planted faults
+- the crossings of the specified ranges, of which only sampler_hold at ff, 85 C and 1.62 V was run,
+  and failed
+- the sampler's differential injection, above its 0.2 LSB budget at typical and slow
+- the hand-over check of cmp_energy at the fast corner, and two comparator budget lines at the slow
+  corner.
+
+Design failures met so far, with their causes and fixes, are in doc/failures.md, and the review of
+the plan is in doc/design_review.rst.
+
+CPU time of the first full run, one thread a run with eight runs at once, is about 22 minutes for
+each adc corner, 23 minutes for each testmode seed, 1 minute for cmp_energy at each corner, 20 s for
+cmp_noise at each corner and 55 s for each of the 40 cmp_offset seeds. The adc and testmode figures
+are the cpu_s they print, and the deck figures are the run folders' elapsed times.

@@ -92,7 +92,7 @@ make sim            # adc bench at typical: eight conversions, whole macro on tr
 make test           # unit tests of the measurements, the tester and the ngspice driver
 make corners        # adc, comparator and block benches at typical, slow and fast
 make mc             # comparator offset over 40 seeds, test-mode read-out over two seeds
-make tester SEED=3  # test-mode offset read-out of the macro at one seed
+make tester SEED=3  # test-mode offset read-out of the macro, two mismatch draws from seed 3
 make plot           # doc/preamp_nodes.png from the cmp_wave bench at typical
 make signoff        # signoff run on signoff/donut_sar.toml
 ```

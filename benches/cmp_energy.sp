@@ -3,7 +3,8 @@ comparator energy per decision, both modes
 XDUT inp inn clk oneway q rdy vddp vdd vss comparator
 
 * SUPPLIES
-* VDDP is an ammeter on the preamp supply.
+* VDDP is an ammeter on the preamp supply. The energy is taken from the VDD pin, which feeds
+* vddp too. The gate charge of clk and oneway comes from their own sources and is not counted.
 VSS vss 0 0
 VDD vdds 0 {vdd}
 RDD vdds vdd 1
@@ -33,7 +34,8 @@ ROW ows oneway 50
 
 
 * LOADS
-* q and rdy each run about 40 um to the controller and a flip-flop input, 2 fF each.
+* q runs about 40 um to the controller (4 fF) into a flip-flop input (2 fF). rdy is read only by
+* the benches and carries the same load.
 CLQ q vss 6f
 CLR rdy vss 6f
 

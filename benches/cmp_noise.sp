@@ -38,7 +38,8 @@ VBIAS nbias 0 {vbias}
 .nodeset v(xdut.phase)=0
 
 * LOADS
-* q and rdy each run about 40 um to the controller and a flip-flop input, 2 fF each.
+* q runs about 40 um to the controller (4 fF) into a flip-flop input (2 fF). rdy is read only by
+* the benches and carries the same load.
 CLQ q vss 6f
 CLR rdy vss 6f
 

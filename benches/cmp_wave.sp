@@ -26,7 +26,8 @@ RCK cks clk 50
 VOW oneway 0 0
 
 * LOADS
-* q and rdy each run about 40 um to the controller and a flip-flop input, 2 fF each.
+* q runs about 40 um to the controller (4 fF) into a flip-flop input (2 fF). rdy is read only by
+* the benches and carries the same load.
 CLQ q vss 6f
 CLR rdy vss 6f
 

@@ -78,7 +78,10 @@ def set_input(spice, corner, input_mv):
 
 
 def comparator_alone_offset(spice, corner):
-    """Trip point of the comparator alone, by bisection on its second decision."""
+    """Trip point of the comparator alone, by bisection on its second decision.
+
+    This is the reference for the tester, so it does not reuse the tester's search.
+    """
     spice.load_lines(comparator_deck(corner).splitlines())
     shift = threshold_shift_mv(spice, "xcmp")
     high_time = corner.duty * CLOCK_PERIOD

@@ -80,9 +80,10 @@ logic. Three recorded attempts, each measured with cmp_energy at typical:
   phase. This gave 255.8 fJ and a 47.4% PMOS share, but an offset sigma of 4.43 mV (cmp_offset, 40
   seeds). The lower preamp gain let the minimum-size latch devices reach the input.
 - XLI became 0.42/0.6 um and XLP 0.42/1 um, which halves the latch mismatch for little node
-  capacitance. This gave 284.1 fJ, an offset sigma of 2.76 mV and a 43.1% PMOS share, with every
-  check of cmp_energy, cmp_delay, cmp_noise and cmp_offset still passing. The worst decision is now
-  the one at 0 V, whose q toggle charges the 6 fF output load.
+  capacitance. This gave 284.1 fJ, an offset sigma of 2.76 mV (2.80 mV in the sign-off run on
+  cbea1c1) and a 43.1% PMOS share, with every check of cmp_energy, cmp_delay, cmp_noise and
+  cmp_offset still passing. The worst decision is now the one at 0 V, whose q toggle charges the
+  6 fF output load.
 
 The margin is 16 fJ on the schematic, and the row is judged on the extracted comparator, which adds
 wire capacitance. The offset budget of the plan leaves out the latch devices. The NMOS pair is now

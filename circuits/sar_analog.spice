@@ -77,4 +77,6 @@ CWD12 dn12 vss 5f
 * smp runs to both samplers and cclk to the comparator, about 100 um each.
 CWS smp vss 10f
 CWC cclk vss 10f
+* q from the comparator to the logic edge: about 40 um of met1 at 0.1 fF/um.
+CWQ q vss 4f
 .ends sar_analog

@@ -148,6 +148,8 @@ def deck_text(corner, stimulus, image):
         f"Ain [{analog_in}] [{digital_in}] to_logic",
         f".model to_logic adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
         "rise_delay=100p fall_delay=100p)",
+        "* q enters the logic at one flip-flop's D pin, about 2 fF.",
+        "Cq q 0 2f",
         "* Output nodes follow the wrapper's ports in order, most significant bit first.",
         f"Actrl [{digital_in}] [{digital_out}] controller",
         f'.model controller d_cosim simulation="ivlng" sim_args=["{image}"]',

@@ -67,6 +67,8 @@ def comparator_deck(corner):
         "Rclk clk_src clk 50",
         "* Clock line to the comparator: about 10 fF of wire.",
         "Cclk clk 0 10f",
+        "* q: its 4 fF wire in the macro and the 2 fF flip-flop input of the logic.",
+        "Cq q 0 6f",
         ".options method=gear",
         ".end",
     ]) + "\n"

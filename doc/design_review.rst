@@ -135,3 +135,8 @@ runs of the block benches on the same circuits, all on the schematic.
 - DR7: adc takes about 22 CPU minutes a corner and testmode about 23 a seed, inside 45 minutes.
 - DR15: testmode printed the same threshold shift of the comparator's first device alone and in the
   macro for both seeds.
+
+Commit 93b74bb added the estimated 6 fF load on q to the macro and to the comparator-alone deck of
+testmode. `signoff sim` runs of adc at the three corners and of testmode at two seeds on that commit
+gave the same inl, gain error and worst offset error as above, power within 0.08 uW of the earlier
+figures, and again the same threshold shift alone and in the macro for both seeds (DR15).

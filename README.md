@@ -20,23 +20,25 @@ the DAC at a code and puts every comparator decision on DOUT[0], so a tester can
 ## Results
 
 Every figure below is from the schematic (junction areas and estimated wire loads, no extracted
-layout), made by `signoff run signoff/donut_sar.toml` on commit cbea1c1 unless the last column names
-a `signoff sim` run of a block bench on the same circuits. The model is not built yet, so no figure
-comes from it.
+layout). The comparator rows are from `signoff run signoff/donut_sar.toml` on commit cbea1c1. The
+adc and testmode rows are from `signoff sim` runs of those benches on commit 93b74bb, which added the
+estimated 6 fF load on q to the macro: `make sim` at typical, adc at slow and fast, and testmode at two
+seeds. Where the last column names `signoff sim` in the block table, the figure is from a run of
+that block bench on the circuits of cbea1c1. The model is not built yet, so no figure comes from it.
 
 | row | figure | typical | limit | margin | slow | fast | run |
 |---|---|---|---|---|---|---|---|
-| conversion_typical, conversion | adc.inl_lsb | 0.75 LSB | 2 LSB | 1.25 LSB | 0.43 | 0.58 | signoff run |
-| gain_error (reported) | adc.gain_error_pct | 1.90% | none | | 1.67 | 2.16 | signoff run |
-| power | adc.power_uw | 3.68 uW | 25 uW | 21.3 uW | 3.15 | 8.46 | signoff run |
+| conversion_typical, conversion | adc.inl_lsb | 0.75 LSB | 2 LSB | 1.25 LSB | 0.43 | 0.58 | signoff sim |
+| gain_error (reported) | adc.gain_error_pct | 1.90% | none | | 1.67 | 2.16 | signoff sim |
+| power | adc.power_uw | 3.69 uW | 25 uW | 21.3 uW | 3.13 | 8.38 | signoff sim |
 | comparator_noise | cmp_noise.noise_mv | 0.238 mV rms | 1.0 mV rms | 0.762 mV | 0.165 | 0.294 | signoff run |
 | comparator_offset | cmp_offset.offset_mv, sigma of 40 seeds | 2.80 mV | 5 mV | 2.20 mV | | | signoff run |
 | comparator_energy | cmp_energy.energy_fj | 284.1 fJ | 300 fJ | 15.9 fJ | 200.6 | no figure | signoff run |
 | preamp_energy (stretch) | cmp_energy.preamp_ratio_pct | 29.3% | 60% | 30.7% | 56.1 | no figure | signoff run |
-| testmode_offset | testmode.offset_error_mv, worst of 2 seeds | 0.496 mV | 1.0 mV | 0.504 mV | | | signoff run |
+| testmode_offset | testmode.offset_error_mv, worst of 2 seeds | 0.496 mV | 1.0 mV | 0.504 mV | | | signoff sim |
 | sndr_slow, sndr_typical, model_agreement | | not built | | | | | |
 
-The power at typical is 1.11 uW of analog power (0.50 uW from VDD, 0.61 uW from VREF, nothing net
+The power at typical is 1.11 uW of analog power (0.51 uW from VDD, 0.61 uW from VREF, nothing net
 from VCM) and 2.57 uW of logic power from OpenSTA at the run's activity. At fast the cmp_energy deck
 fails its hand-over check (see Status).
 
@@ -98,8 +100,10 @@ make signoff        # signoff run on signoff/donut_sar.toml
 ```
 
 `make layout`, `make model`, `make sndr` and `make datasheet` exit with an error, since those parts
-are not built yet. CI (.ci/run) installs its packages, builds the logic, runs `make test` and then
-`signoff run` on every configuration in signoff/, and prints signoff/pending.
+are not built yet. `make sim` prints every figure of adc but exits non-zero while its
+model_agreement row has no figure (signoff/pending). CI (.ci/run) installs its packages, builds the
+logic, runs `make test` and then `signoff run` on every configuration in signoff/, and prints
+signoff/pending.
 
 ## Benches
 

@@ -3,14 +3,16 @@
 PYTHON   ?= python3
 CONFIG   := signoff/donut_sar.toml
 SIM      := signoff sim $(CONFIG)
-CORNERS  := typical,slow,fast
+CORNERS  := typical,slow,fast,fast_low
+CROSSINGS := slow_high_supply,fast_nominal_supply,slow_passives_low,fast_passives_high
 SEED     ?= 3
 JOBS     ?= 8
 
 COMPARATOR_BENCHES := cmp_noise cmp_offset cmp_energy cmp_delay
 BLOCK_BENCHES      := sampler_ron sampler_hold dacdrv_settle
+CROSSING_BENCHES   := $(BLOCK_BENCHES) cmp_delay
 
-.PHONY: all setup build sim corners mc blocks tester test plot signoff \
+.PHONY: all setup build sim corners crossings mc blocks tester test plot signoff \
         layout model sndr datasheet logic flow clean
 
 all: build
@@ -46,6 +48,16 @@ corners: setup build
 mc: setup build
 	$(SIM) cmp_offset --corner typical --samples 40 -j $(JOBS)
 	$(SIM) testmode --corner typical --samples 2 -j $(JOBS)
+	signoff sim benches/ranges.toml adc --corner typical --samples 3 -j $(JOBS) --out build/mc/adc
+
+# Each block's shortest bench at the locked corners and at the crossings of the ranges outside
+# them; doc/crossings.md also takes the mismatch runs of adc from make mc.
+crossings: setup build
+	$(SIM) $(CROSSING_BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/crossings/corners
+	signoff sim benches/ranges.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
+	  --out build/crossings/crossings
+	$(PYTHON) scripts/crossings_table.py build/crossings/corners build/crossings/crossings \
+	  build/mc/adc doc/crossings.md
 
 blocks: setup
 	$(SIM) $(BLOCK_BENCHES) cmp_delay --corner $(CORNERS) -j $(JOBS)

@@ -140,3 +140,88 @@ Commit 93b74bb added the estimated 6 fF load on q to the macro and to the compar
 testmode. `signoff sim` runs of adc at the three corners and of testmode at two seeds on that commit
 gave the same inl, gain error and worst offset error as above, power within 0.08 uW of the earlier
 figures, and again the same threshold shift alone and in the macro for both seeds (DR15).
+
+Review of the first landing and of the sampler change
+-----------------------------------------------------
+
+The first landing was read as a designer would, with its runs repeated on a clone and sampler_hold
+and adc run at ff, 85 C with the supply at 1.62 V and 1.8 V. The sampler change that followed was
+read against the specification by a reader who had no part in it, with single-device operating
+points of the kit and an ideal boosted gate. Every finding below was fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR16
+     - ff, 85 C, 1.62 V: the LVT PMOS of the sampler is off by only 0.12 V in hold with 1.5 V at its
+       input. sampler_hold drooped by 271 LSB over a frame, and adc gave 6.0 LSB of INL with codes 0
+       and 1023 at ±95% of full scale.
+     - serious
+     - A bootstrapped NMOS switch with a small standard-Vt PMOS beside it and no LVT device, and the
+       fourth locked corner fast_low (ff, 85 C, 1.62 V, passives low).
+     - sampler_hold at every corner and fast_low, and the conversion row of adc at fast_low in CI.
+   * - DR17
+     - cmp_energy gave 284.1 fJ on the schematic against the 300 fJ limit, which is judged on the
+       drawn comparator, whose wiring adds 10 to 20%.
+     - serious
+     - At most 255 fJ on the schematic before drawing.
+     - comparator_energy on the extracted comparator, with comparator.wiring_fF from extraction.
+   * - DR18
+     - ±95% of full scale at typical, fast and fast_low: a 30/0.5 um PMOS beside the bootstrapped NMOS
+       injects 1.1 to 1.5 LSB differentially, since its channel charge follows the input.
+     - serious
+     - The NMOS carries the signal. Its gate sits about VDD above the input, so its on-resistance
+       and channel charge hardly depend on the level. The PMOS is the complementary half of the gate
+       and is kept at most about 4/0.5 um, where its injection stays small.
+     - sampler_ron's differential injection at ±95% at every corner, and model_agreement at fast_low
+       once the model exists.
+   * - DR19
+     - Consecutive samples at 0.08 V and 1.42 V: with a fast gate edge, the boosted gate sits up to
+       2.8 V above the top plate, which still holds the previous sample, for several nanoseconds.
+     - serious
+     - The switch gate turns on slowly, so the top plate follows it.
+     - sampler_ron's stress figure: the largest gate-to-source and gate-to-drain voltage of every
+       sampler device over a cycle from 0.04 V to 1.46 V and back, at every corner and crossing.
+   * - DR20
+     - MSB decisions beyond about ±53% of full scale park one preamp node near VDD/2 for the rest of
+       the high phase. A gate with a PMOS on that node draws its peak crowbar current.
+     - serious
+     - No gate with a PMOS takes a preamp node as input, and cmp_energy decides ±1.4 V too. The
+       energy row takes the worst decision.
+     - cmp_energy at ±1.4 V at every corner.
+   * - DR21
+     - fast_low is the comparator's worst noise corner, about 1.1 times fast.
+     - minor
+     - The noise is sized there.
+     - cmp_noise at fast_low, in both configurations.
+   * - DR22
+     - The bootstrap capacitor was sized at 0 V input only. At 1.5 V and 1.62 V the gate and boost
+       node parasitics leave about 0.83 VDD of drive.
+     - minor
+     - The capacitor keeps at least 0.8 VDD of drive at 1.5 V input and 1.62 V.
+     - sampler_ron's worst on-resistance from 0 to 1.5 V at slow and fast_low.
+   * - DR23
+     - If the capacitor's bottom plate leaves the input before the gate is discharged, the PMOS between
+       boost node and gate is forward-biased drain to well.
+     - minor
+     - The gate is discharged first.
+     - sampler_ron's stress figure and sampler_hold at every corner.
+   * - DR24
+     - adc's DC levels put at most about 0.7 V across the open switch, so adc alone would not show a
+       leak in full.
+     - minor
+     - sampler_hold swaps the inputs during hold and runs at every corner.
+     - sampler_hold at every corner and crossing (doc/crossings.md).
+   * - DR25
+     - cmp_energy gave no figure at fast, where its hand-over check read 3.22% against 3%, and the
+       100 ns delay budget at slow was tighter than the frame needs.
+     - minor
+     - The delay budget is 200 ns at slow and fast_low, and the hand-over check passes at every
+       corner.
+     - cmp_energy and cmp_delay at every corner.

@@ -78,6 +78,7 @@ def main():
 
     inl = measure.inl_lsb(levels, codes)
     gain = measure.gain_error_pct(levels, codes, corner.vref)
+    offset = measure.offset_code(levels, codes)
 
     start = instants[0] - 1.5 * CLOCK_PERIOD
     stop = start + LEVELS * FRAME
@@ -95,6 +96,7 @@ def main():
         print(f"# level {level * 1e3:+9.2f} mV  code {code:4d}")
     print(f"inl_lsb = {inl:.4f}")
     print(f"gain_error_pct = {gain:.4f}")
+    print(f"offset_code = {offset:.4f}")
     print(f"power_analog_uw = {analog * 1e6:.4f}")
     print(f"power_logic_uw = {logic:.4f}")
     print(f"power_uw = {analog * 1e6 + logic:.4f}")

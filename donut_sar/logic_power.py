@@ -14,6 +14,7 @@ CORNER_LIBRARY = {
     "typical": "sky130_fd_sc_hd__tt_025C_1v80.lib",
     "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib",
+    "fast_low": "sky130_fd_sc_hd__ff_100C_1v65.lib",
 }
 
 # Output pins drive the analog drivers and the macro pins: about 10 fF each.
@@ -21,7 +22,9 @@ OUTPUT_LOAD_PF = 0.010
 
 
 def library_for(corner):
-    return LIBERTY / CORNER_LIBRARY[corner.name.split("_")[0]]
+    if corner.name not in CORNER_LIBRARY:
+        raise ValueError(f"no standard-cell library chosen for corner {corner.name}")
+    return LIBERTY / CORNER_LIBRARY[corner.name]
 
 
 def synthesise(folder, liberty):

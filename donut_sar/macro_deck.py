@@ -15,7 +15,7 @@ RESET_CYCLES = 3
 
 # Duty cycle of CLK at each corner: the short low phase (comparator) at slow,
 # the short high phase (DAC settling) at fast.
-DUTY = {"typical": 0.50, "slow": 0.45, "fast": 0.55}
+DUTY = {"typical": 0.50, "slow": 0.45, "fast": 0.55, "fast_low": 0.55}
 
 
 @dataclass
@@ -44,7 +44,9 @@ class Corner:
 
     @property
     def duty(self):
-        return DUTY.get(self.name.split("_")[0], 0.5)
+        if self.name not in DUTY:
+            raise ValueError(f"no clock duty chosen for corner {self.name}")
+        return DUTY[self.name]
 
 
 @dataclass

@@ -58,6 +58,12 @@ def ideal_slope(vref):
     return CODES / (2 * _positive("vref", vref))
 
 
+def offset_code(levels_v, codes):
+    """Unrounded code of the best-fit line at zero differential input."""
+    _, intercept = best_fit_line(levels_v, codes)
+    return intercept
+
+
 def gain_error_pct(levels_v, codes, vref):
     slope, _ = best_fit_line(levels_v, codes)
     return (slope / ideal_slope(vref) - 1) * 100

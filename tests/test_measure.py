@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from donut_sar.measure import best_fit_line, gain_error_pct, inl_lsb, mean_power, total_power
+from donut_sar.measure import (best_fit_line, gain_error_pct, inl_lsb, mean_power, offset_code,
+                               total_power)
 
 VREF = 1.5
 IDEAL_SLOPE = 1024 / (2 * VREF)
@@ -20,6 +21,12 @@ def test_line_and_gain_error():
     assert slope == pytest.approx(1.02 * IDEAL_SLOPE)
     assert intercept == pytest.approx(512.4)
     assert gain_error_pct(LEVELS, codes, VREF) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("shift", [3.25, -3.25])
+def test_offset_code_follows_the_shift(shift):
+    codes = 512 + 1.02 * IDEAL_SLOPE * LEVELS + shift
+    assert offset_code(LEVELS, codes) == pytest.approx(512 + shift)
 
 
 def test_low_gain_is_negative():
@@ -62,6 +69,8 @@ def test_bad_transfer_input_fails(levels, codes):
         inl_lsb(levels, codes)
     with pytest.raises(ValueError):
         gain_error_pct(levels, codes, VREF)
+    with pytest.raises(ValueError):
+        offset_code(levels, codes)
 
 
 @pytest.mark.parametrize("vref", [None, 0.0, -1.5, float("nan")])

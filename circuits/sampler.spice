@@ -1,43 +1,65 @@
 .subckt sampler vin top smp vdd vss
 
 * SAMPLING SWITCH
-* Sized for the even-part spread of the on-resistance at ss, 1.62 V, -40 C, which the
-* crossover of the two devices near 0.8 V sets. Ten fingers with the drains on top, so the
-* top plate sees only the five inner diffusions and the input takes the outer ones.
-XMN top gn vin vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=10 ad=10.9 as=13.1 pd=77.9 ps=93.5 $ wide for the even part of the on-resistance at ss, 1.62 V; minimum length
-XMP top gp vin vdd sky130_fd_pr__pfet_01v8_lvt w=65 l=0.35 nf=10 ad=9.43 as=11.3 pd=67.9 ps=81.5 $ LVT to conduct near 0.8 V (DR1); 0.35 um is the LVT minimum length
+* The NMOS carries the signal with its gate bootstrapped about VDD above the input. The PMOS
+* beside it is kept small, because its channel charge follows the input at the sampling instant.
+XMN top gs vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bootstrapped; 0.18 um leaks a fifth of 0.15 um at ff, 85 C and still meets 1 kohm at ss
+XMP top smpb vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small for low injection; 0.5 um long to stay off in hold
 
 * SMP INVERTER
-XIN smpb smp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives only the gate stacks
+XIN smpb smp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XIP smpb smp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XIN for even edges
 
-* GATE DRIVERS
-* The switch gates are released by long-channel stacks, so that most of the channel charge
-* drains into the 100 ohm source instead of the top plate. At the slow corner gn is within
-* 10% of VSS and gp within 10% of VDD about 500 ns after smp falls, well before the first
-* decision. Eight and three devices of 10 um balance the two injections best over the
-* corners. Turn-on stays fast.
-* The pull-up of gn stays at minimum width, because a wider one leaks enough at ff, 85 C
-* to lift gn off VSS against the long stack and raise the switch leakage in hold.
-XGNP gn smpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, a wider one lifts gn off VSS at ff, 85 C
-XGN1 gn smpb gn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of eight, releases gn slowly
-XGN2 gn1 smpb gn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of eight, releases gn slowly
-XGN3 gn2 smpb gn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of eight, releases gn slowly
-XGN4 gn3 smpb gn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of eight, releases gn slowly
-XGN5 gn4 smpb gn5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of eight, releases gn slowly
-XGN6 gn5 smpb gn6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of eight, releases gn slowly
-XGN7 gn6 smpb gn7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of eight, releases gn slowly
-XGN8 gn7 smpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of eight, releases gn slowly
-XGPN gp smp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, turns the PMOS switch on fast
-XGP1 gp smp gp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of three, releases gp slowly
-XGP2 gp1 smp gp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of three, releases gp slowly
-XGP3 gp2 smp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of three, releases gp slowly
+* BOOTSTRAP CAPACITOR
+* Charged to VDD between ct and VSS in hold, moved onto the input in track.
+XCB ct cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ about 0.7 pF, keeps 0.8 VDD of drive at 1.5 V in, 1.62 V
+XMCH ct g vdd ct sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges ct in hold; well on ct
+XMBG cb hs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so cb leaves the input only after g and gs are discharged
+
+* BOOTSTRAP LOOP
+* g is the loop's own node. It rises within a nanosecond, which turns XMCH off before cb is let
+* go, and it joins cb to the input.
+XMJ g jg ct ct sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, so g draws its charge slower than XMCH and XMBG refill ct and cb; well on ct
+XMJP jg smp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds XMJ off in hold
+XMJN1 jg g cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, keeps jg on cb while boosted
+XMJN2 jg smp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, starts the loop
+XMBOT vin g cb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts cb on the input
+XMGD1 g vdd gc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode, keeps XMGD2 within VDD
+XMGD2 gc smpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, discharges g
+
+* SWITCH GATE
+* gs follows g through a weak PMOS, so the switch turns on over several top-plate time constants
+* and the top plate follows the gate when track starts from the previous sample. gs is discharged
+* at once in hold.
+XMR gs cb g ct sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, slow turn-on; well on ct
+XCR gs vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, sets the ramp with XMR
+XMGS1 gs vdd gsc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, keeps XMGS2 within VDD
+XMGS2 gsc hs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges gs within a nanosecond
+
+* HOLD SIGNAL
+* hs keeps gs and cb down for a few nanoseconds into track, until g is up. XMR's channel forms as
+* g rises and would otherwise draw gs below VSS, and ct would pull the floating cb below VSS as it
+* feeds g. In hold hs rises with smp, so gs is discharged at once and cb follows through the long
+* XMBG.
+XDP late smpb dp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XDL dp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and always on, slow rise of late without a switched channel
+XDN late smpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XDC vdd late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor, about 35 fF of delay load, inverted while late is low
+XHP1 hs smp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise of hs in hold
+XHP2 hs late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XHN1 hs smp hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XHN2 hn late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * WIRE LOADS
-* Gate lines about 80 um of met1 each at 0.1 fF/um; top-side drain strap about 80 um of
-* met2 at 0.1 fF/um to the substrate.
-Cgn gn vss 8f
-Cgp gp vss 8f
-Ctop top vss 8f
+* ct carries the n-well of the three PMOS on it and about 30 um of met1; cb is the MIM's met3
+* plate over the substrate; g, jg and hs run about 10 to 20 um of met1 each; gs runs about 40 um
+* of met1; the top-side strap is about 40 um of met2.
+Cct ct vss 8f
+Ccb cb vss 6f
+Cg g vss 2f
+Cjg jg vss 1f
+Chs hs vss 2f
+Cgs gs vss 4f
+Ctop top vss 4f
 
 .ends sampler

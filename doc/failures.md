@@ -24,7 +24,7 @@ sampler_hold at ff, 85 C showed twice the expected switch leakage. The 2 um pull
 switch gate leaked enough against the long-channel release stack to hold gn 27 mV above VSS. The
 pull-up is now of minimum width.
 
-## Sampler differential injection above its budget (open)
+## Sampler differential injection above its budget
 
 sampler_ron measured 0.73 to 1.03 LSB of differential injection at ±95% of full scale with release
 stacks of three NMOS and two PMOS devices of 10 um. Eight and three devices bring it to 0.31 LSB at
@@ -32,17 +32,57 @@ typical, 0.42 LSB at slow and 0.15 LSB at fast, against the block budget of 0.2 
 LVT PMOS stacks do not track over the corners, so no single ratio holds all three. Half-size dummy
 switches reached 0.18 to 0.30 LSB but add about 200 fF of voltage-dependent capacitance to each top
 plate, so they were not kept. The injection is common to every conversion of a level and mostly
-shows as gain and offset. It stays listed in signoff/pending.
+shows as gain and offset. The bootstrapped sampler that replaced this one injects at most 0.093 LSB
+(sampler_ron, fast_low), since its NMOS gate follows the input and its PMOS is only 2/0.5 um.
 
-## Sampler hold fails at fast process, 85 C and 1.62 V (open)
+## Sampler hold fails at fast process, 85 C and 1.62 V
 
 A run of sampler_hold at ff and 85 C with the supply at its 1.62 V minimum (inside the specified
 ranges, though no signoff corner has it) drooped by 268 LSB over a frame. The LVT PMOS switch has its
 gate at VDD while the held input can sit at 1.5 V, so it is off by only 0.12 V and the 65 um device
 leaks about 0.5 uA. A narrower LVT device cannot meet the on-resistance row at the slow corner, and a
 standard PMOS brings back the dead band of DR1. The fix is an architecture change (a bootstrapped
-NMOS switch, or a PMOS gate driven above VDD in hold) and needs the same review as the plan. It is
-listed in signoff/pending.
+NMOS switch, or a PMOS gate driven above VDD in hold) and was reviewed as a plan change (DR16 to
+DR25). The bootstrapped sampler has no LVT device and droops by 0.012 LSB at fast_low
+(sampler_hold), and fast_low is now a locked corner.
+
+## Bootstrapped switch gate rose faster than the top plate could follow
+
+The first bootstrapped sampler charged its switch gate straight from the boost node. sampler_ron's
+stress fixture at typical (top plate preset to 0.04 V, input at 1.46 V) showed the gate 2.17 V above
+the top plate, against VDD + 0.1 V, because the gate reached 3 V in 15 ns while the array settles with
+a time constant of about 6 ns. The loop now has its own node g, which comes up within a nanosecond,
+and the switch gate gs follows it through a 0.42/4 um PMOS into about 30 fF, so the top plate keeps
+within 1.8 V of the gate.
+
+## Switch gate drawn below VSS by the channel of its feed device
+
+With the long PMOS between g and gs, gs fell to -0.53 V at the start of track (sampler_ron,
+typical), since that device's channel forms as g rises and takes its charge from gs. The pull-down of
+gs (and of the capacitor's bottom plate) is now released by hs, a NAND of smp and a delayed copy of
+smp, a few nanoseconds after g is up.
+
+## Switch gate discharged after the loop node in hold
+
+A first delayed release used an inverter on the loop's cascode node, which also delayed the
+discharge of gs in hold. The boost node fell 0.45 V below gs, forward-biasing the feed PMOS's drain to
+its well (DR23). hs now rises directly with smp, so gs is discharged within a nanosecond and the
+bottom plate follows through a 0.42/0.5 um device.
+
+## Clock coupling onto small nodes of the bootstrap
+
+Several nodes went 0.1 to 0.2 V beyond the rails at the smp edges (sampler_ron, typical and slow):
+the delay node through the switched channel of a long PMOS, the bottom plate cb through 42 fF of gate
+of a 0.42/12 um feed device, and cb and jg as g drew its first charge from the floating capacitor.
+The delay now uses a short switch in series with an always-on long PMOS, the feed device is 0.42/4 um
+with a 20 fF MIM on gs, the join PMOS is of minimum width, and jg and hs carry their wire estimates.
+The stress margin is now 21 to 33 mV at every corner and crossing.
+
+## Switch leakage at fast process with a minimum-length NMOS
+
+The bootstrapped 2/0.15 um NMOS drooped by 0.077 LSB over a frame at fast and 0.076 LSB at fast_low
+(sampler_hold), against 0.1 LSB. At 0.18 um it leaks a fifth as much (0.012 LSB) and the worst
+on-resistance is still 790 ohm at fast_low and 693 ohm at slow.
 
 ## Comparator-alone deck of testmode left VSS floating
 

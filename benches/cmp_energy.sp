@@ -13,14 +13,18 @@ VCM vcms 0 {vcm}
 RCM vcms vcm 100
 
 * INPUTS
-* Each top plate sees the 10.2 pF array to VCM and the source behind 100 ohm.
+* Each top plate sees the 10.2 pF array to VCM and the source behind 100 ohm. At +1.4 V and -1.4 V
+* one preamp node parks near VDD/2 for the rest of the high phase, as in a full-scale MSB decision.
 .param mode=0 period=1.0417u high=469n start=300n
-.param v1=1m v2=-1m v3=0 v4=0.5 v5=-0.5
+.param v1=1m v2=-1m v3=0 v4=0.5 v5=-0.5 v6=1.4 v7=-1.4
 .param t1={start+period-300n} t2={t1+period} t3={t2+period} t4={t3+period} t5={t4+period}
+.param t6={t5+period} t7={t6+period}
 VIP inps 0 PWL(0 {vcm+v1/2} {t1} {vcm+v1/2} {t1+2n} {vcm+v1/2} {t2} {vcm+v1/2} {t2+2n} {vcm+v2/2}
-+ {t3} {vcm+v2/2} {t3+2n} {vcm+v3/2} {t4} {vcm+v3/2} {t4+2n} {vcm+v4/2} {t5} {vcm+v4/2} {t5+2n} {vcm+v5/2})
++ {t3} {vcm+v2/2} {t3+2n} {vcm+v3/2} {t4} {vcm+v3/2} {t4+2n} {vcm+v4/2} {t5} {vcm+v4/2} {t5+2n} {vcm+v5/2}
++ {t6} {vcm+v5/2} {t6+2n} {vcm+v6/2} {t7} {vcm+v6/2} {t7+2n} {vcm+v7/2})
 VIN inns 0 PWL(0 {vcm-v1/2} {t1} {vcm-v1/2} {t1+2n} {vcm-v1/2} {t2} {vcm-v1/2} {t2+2n} {vcm-v2/2}
-+ {t3} {vcm-v2/2} {t3+2n} {vcm-v3/2} {t4} {vcm-v3/2} {t4+2n} {vcm-v4/2} {t5} {vcm-v4/2} {t5+2n} {vcm-v5/2})
++ {t3} {vcm-v2/2} {t3+2n} {vcm-v3/2} {t4} {vcm-v3/2} {t4+2n} {vcm-v4/2} {t5} {vcm-v4/2} {t5+2n} {vcm-v5/2}
++ {t6} {vcm-v5/2} {t6+2n} {vcm-v6/2} {t7} {vcm-v6/2} {t7+2n} {vcm-v7/2})
 RIP inps inp 100
 RIN inns inn 100
 XCAP inp vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71
@@ -51,19 +55,19 @@ set bidirectional_sum = 0
 set oneway_sum = 0
 set preamp_bidirectional = 0
 set preamp_oneway = 0
-set expected = ( 1 0 -1 1 0 )
+set expected = ( 1 0 -1 1 0 1 0 )
 
 * ONE TRANSIENT A MODE
-* A warm-up decision comes first, then the five inputs.
+* A warm-up decision comes first, then the seven inputs.
 foreach mode 0 1
   alterparam mode = $mode
   reset
-  tran 0.05n 6.6u
+  tran 0.05n 8.65u
   let half = v(vdd)[0] / 2
   let pin = -v(vdd) * i(vdd)
   let ipre = i(vddp)
   let swing = abs(deriv(v(xdut.phase)))
-  foreach k 1 2 3 4 5
+  foreach k 1 2 3 4 5 6 7
     let t0 = 300n + $k * 1.0417u - 50n
     let t1 = t0 + 1.0417u
 
@@ -131,10 +135,10 @@ foreach mode 0 1
 end
 
 * FIGURES
-* energy_fj is the worst of the five bidirectional decisions, and the preamp ratio compares means.
+* energy_fj is the worst of the seven bidirectional decisions, and the preamp ratio compares means.
 let energy_fj = $bidirectional_worst * 1e15
-let energy_mean_fj = $bidirectional_sum / 5 * 1e15
-let oneway_energy_mean_fj = $oneway_sum / 5 * 1e15
+let energy_mean_fj = $bidirectional_sum / 7 * 1e15
+let oneway_energy_mean_fj = $oneway_sum / 7 * 1e15
 let preamp_ratio_pct = 100 * $preamp_bidirectional / $preamp_oneway
 echo "failed_checks = $failures"
 echo "preamp_late_pct = $late_worst"

@@ -131,7 +131,7 @@ wire capacitance. The offset budget of the plan leaves out the latch devices. Th
 estimate. The first comparator's 39% PMOS share was partly read at a kick of the old detector on
 the preamp nodes, and was about 53% just before the hand-over.
 
-## Preamp charge after the hand-over at the fast corner (open)
+## Preamp charge after the hand-over at the fast corner
 
 cmp_energy at ff, 1.98 V, 85 C found 3.22% of the preamp's charge drawn from vddp in the 100 ns
 after the hand-over of the +0.5 V decision, against the deck's 3% check, so the deck prints no
@@ -139,4 +139,35 @@ figure at that corner. The charge is about 1.8 fC, the PMOS tail limiter's drain
 its phase switch opens, and the +0.5 V decision has the smallest preamp charge to divide it by.
 Moving the phase switch to the VDDP side of the limiter passed the check but raised the typical
 energy from 284 to 317 fJ, because the limiter's source then swings with every decision. It was not
-kept, and the miss stands in signoff/pending.
+kept.
+
+The same check later read 3.89% at fast_low. The LVT 0.42/8 um limiter refilled its own channel
+from vddp for about 10 ns after its phase switch opened. A standard-Vt
+0.42/5 um limiter gives the same current with a shorter channel, and the check now reads 1.07% at
+typical, 1.10% at slow, 1.89% at fast and 2.30% at fast_low.
+
+## Comparator energy above 255 fJ on the schematic
+
+With decisions at +1.4 V and -1.4 V added, cmp_energy at typical gave 306.7 fJ on the schematic,
+worst at +1.4 V, against the 255 fJ that leaves room for the drawn wiring. Supply currents split
+by group showed 153 fJ in the preamp. At 1.4 V one device of the PMOS pair is fully on with its
+gate at 0.05 V and both ends at the parked node, so its whole inversion charge comes from vddp.
+The long limiters with static gates (the PMOS tail, the detector keeper and the latch tail) also
+refill their own channels after each decision. Three recorded attempts, each with cmp_energy at
+typical on the schematic:
+
+- The PMOS pair alone went to 6/1.5, 8/1 and 4/2 um. This gave 260.8 to 266.5 fJ, but the
+  hand-over check failed at typical (3.6 to 4.3% at +0.5 V), because the limiter's late charge of
+  about 1.1 fC stayed while the preamp charge fell.
+- With the pair at 4/2 um, the PMOS limiter became a standard-Vt 0.42/5 um device, which gives
+  the same 2 uA from a shorter channel that refills within a few ns. The late charge fell to
+  1.2%, and the energy to 267.5 fJ. Shorter limiters (L = 1.5 to 3 um) passed more current and
+  raised the preamp charge.
+- On top of that, the NMOS pair went from 4/1 to 3/1 um, the detector stacks from 0.42 to 0.84 um
+  wide (a lower trip, so less preamp swing), the keeper from 0.42/8 to 0.42/4 um and the latch tail
+  from 0.42/16 to 0.42/8 um. This gave 248.1 fJ, worst at 0 V with q toggling, and is kept.
+
+Every check of cmp_energy, cmp_delay and cmp_noise passes at all four corners, and cmp_offset
+gives 3.22 mV over 40 seeds (2.80 mV before). A longer output-inverter limiter and a 0.42/4 um latch tail
+seemed to save 30 fJ more, but only because the 0 V decision stopped toggling q, so they were
+not taken.

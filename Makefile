@@ -68,6 +68,8 @@ tester: setup build
 plot: setup
 	$(SIM) cmp_wave --corner typical
 	$(PYTHON) scripts/plot_preamp.py build/signoff/donut_sar.sim.cmp_wave/spec/cmp_wave/typical/preamp.txt doc/preamp_nodes.png
+	$(MAKE) layout
+	$(PYTHON) scripts/plot_layout.py build/gds/comparator.gds doc/comparator_layout.png
 
 # TESTS
 test: setup build
@@ -76,8 +78,12 @@ test: setup build
 signoff: setup build
 	signoff run $(CONFIG)
 
+# LAYOUT
+layout: setup
+	$(PYTHON) layout/comparator.py build/gds/comparator.gds
+
 # NOT BUILT YET
-layout model sndr datasheet logic flow:
+model sndr datasheet logic flow:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

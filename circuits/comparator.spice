@@ -98,10 +98,4 @@ XRD2 rdy lnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XRD3 rdy lpb rd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XRD4 rd1 lnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
-* WIRE LOADS
-* Preamp nodes: about 30 um of met1 each to the detector and the latch, 0.1 fF/um.
-CWXP xp vss 3f
-CWXN xn vss 3f
-* Pair source well: the PMOS pair's own n-well, about 100 um2 against the substrate.
-CWPS ps vss 10f
 .ends comparator

@@ -171,3 +171,26 @@ Every check of cmp_energy, cmp_delay and cmp_noise passes at all four corners, a
 gives 3.22 mV over 40 seeds (2.80 mV before). A longer output-inverter limiter and a 0.42/4 um latch tail
 seemed to save 30 fJ more, but only because the 0 V decision stopped toggling q, so they were
 not taken.
+
+## Drawn comparator draws 463 fJ a decision (open)
+
+The first drawn comparator (layout/comparator.py) passes DRC and LVS, but cmp_energy on its extracted
+netlist gives 463 fJ at typical, against 248 fJ on the schematic with its estimated wire loads and the
+300 fJ limit. The layout has 146 fF of wiring, and the nets that switch in every decision carry 5 to
+9 fF each (phase 5.7, phaseb 9.0, rstg 7.3, ph3 5.7, lp 6.6, xp 8.3, ps 21 fF with its well), where
+the plan counted about 15% for wiring. Each row of devices has its own channel of met1 tracks, and nets
+that join rows run up met2 columns, so a net spans its rows' full width and every channel between
+them. A first floorplan with the NMOS logic at the bottom and the PMOS logic at the top gave 685 fJ,
+since every logic net crossed the pair block. Rows grouped by function (pairs, precharge, detector and
+latch NMOS, tail and latch PMOS, output stages) brought it to 551 fJ, and the settled netlist to 463 fJ.
+A layout that meets the row needs the logic drawn as abutted NMOS and PMOS stacks facing one shared
+channel, with local li1 wiring, so that the switching nets stay within a few um.
+
+## Systematic offset from unequal preamp node wiring
+
+On the first drawn comparator, cmp_energy decided +1 mV wrong in both modes. xp and xn had 11.5 and
+13.3 fF of wiring, and different neighbours (xp ran beside lp, xn beside a vdd column). The preamp and
+latch nodes now take mirrored met2 columns with two free columns on each side, share one track with
+their partner where their spans do not cross, and alternate which net lies lower where they cross (the
+second row of each cross-quad). The pair source ps runs up the symmetry axis. xp and xn now carry 8.3
+and 8.6 fF with the same neighbours within 0.15 fF, and every decision of cmp_energy is right.

@@ -51,10 +51,11 @@ mc: setup build
 	signoff sim benches/ranges.toml adc --corner typical --samples 3 -j $(JOBS) --out build/mc/adc
 
 # Each block's shortest bench at the locked corners and at the crossings of the ranges outside
-# them; doc/crossings.md also takes the mismatch runs of adc from make mc.
+# them; doc/crossings.md also takes the mismatch runs of adc from make mc. A bench run that fails
+# goes on to the table as a miss, so the sweeps carry on past it.
 crossings: setup build
-	$(SIM) $(CROSSING_BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/crossings/corners
-	signoff sim benches/ranges.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
+	-$(SIM) $(CROSSING_BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/crossings/corners
+	-signoff sim benches/ranges.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
 	  --out build/crossings/crossings
 	$(PYTHON) scripts/crossings_table.py build/crossings/corners build/crossings/crossings \
 	  build/mc/adc doc/crossings.md

@@ -50,9 +50,16 @@ def block_rows(folder, corners):
     rows = []
     for corner in corners:
         for bench, name, bound, limit, words in BUDGETS:
-            found = figures(folder / "spec" / bench / corner / "run.log")
+            log = folder / "spec" / bench / corner / "run.log"
+            found = figures(log)
             if name not in found:
-                raise ValueError(f"{bench} at {corner} printed no {name}")
+                # A run that ended in an error prints no figures and counts as a miss.
+                errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                          if line.strip().startswith("error:")]
+                if not errors:
+                    raise ValueError(f"{bench} at {corner} printed no {name} and no error")
+                rows.append((bench, corner, words, errors[0], bound, limit, False))
+                continue
             value = found[name]
             met = value <= limit if bound == "max" else value >= limit
             rows.append((bench, corner, words, value, bound, limit, met))
@@ -84,13 +91,17 @@ def commit():
     return result.stdout.strip()
 
 
+def format_value(value):
+    return f"{value:.4g}" if isinstance(value, float) else f"no figure ({value})"
+
+
 def table(rows):
     lines = ["| bench | crossing | figure | value | budget | result |",
              "|---|---|---|---|---|---|"]
     for bench, corner, words, value, bound, limit, met in rows:
         sign = "at most" if bound == "max" else "at least"
         lines.append(f"| {bench} | {corner} ({CROSSING_WORDS.get(corner, corner)}) | {words} | "
-                     f"{value:.4g} | {sign} {limit:g} | {'pass' if met else 'FAIL'} |")
+                     f"{format_value(value)} | {sign} {limit:g} | {'pass' if met else 'FAIL'} |")
     return lines
 
 
@@ -129,14 +140,15 @@ def main(locked, crossings, mismatch, output):
     ]
     if failed:
         text += ["## Misses", ""]
-        text += [f"- {bench} at {corner}: {words} is {value:.4g}, budget {limit:g}"
+        text += [f"- {bench} at {corner}: {words} is {format_value(value)}, budget {limit:g}"
                  for bench, corner, words, value, bound, limit, met in failed]
         text.append("")
     Path(output).write_text("\n".join(text))
     print(f"crossings_failed = {len(failed)}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 5:
         sys.exit("usage: crossings_table.py LOCKED_RUNS CROSSING_RUNS ADC_MISMATCH_RUNS OUTPUT")
-    main(*sys.argv[1:])
+    sys.exit(main(*sys.argv[1:]))

@@ -183,8 +183,24 @@ that join rows run up met2 columns, so a net spans its rows' full width and ever
 them. A first floorplan with the NMOS logic at the bottom and the PMOS logic at the top gave 685 fJ,
 since every logic net crossed the pair block. Rows grouped by function (pairs, precharge, detector and
 latch NMOS, tail and latch PMOS, output stages) brought it to 551 fJ, and the settled netlist to 463 fJ.
-A layout that meets the row needs the logic drawn as abutted NMOS and PMOS stacks facing one shared
-channel, with local li1 wiring, so that the switching nets stay within a few um.
+Three further attempts shortened the switching nets, each measured with cmp_energy at typical on
+the extracted layout:
+- The drawing library learned to turn a row upside down, so that it shares the channel of the row
+  below and a net with devices in both rows needs one met1 track and no met2 column. Flipping only
+  the PMOS logic row gave 471 fJ, because the shared channel needed 17 tracks and the logic nets
+  still spanned 12 to 15 um.
+- The free logic stacks were placed by a search over order, side and orientation, with the detector,
+  reset and latch core kept mirrored. The wiring fell to 129 fF and the energy to 448 fJ, but xn
+  then carried 0.5 fF more than xp and +1 mV was decided wrong. With the sides balanced again,
+  cmp_noise rose to 1.33 mV at fast_low, since the heavier latch nodes moved the noise into the NMOS
+  phase.
+- With only the output rows reordered and flipped, q, qb and rdy lost 6 fF and the energy was
+  449 fJ, but the noise at fast_low rose from 0.79 to 0.92 mV against the 1.0 mV row.
+The layout of 463 fJ was kept, for its noise margin. The 160 fJ that is missing is about 100 fF of
+switching wiring. It needs the logic drawn as true standard-cell pairs (poly shared from the NMOS to
+the PMOS diffusion, nets joined on li1 inside the pair), preamp nodes that do not climb every row
+between the pairs and the latch, and a smaller ps well, or a netlist with lighter switching nodes.
+The row stays in signoff/pending with its best figure.
 
 ## Systematic offset from unequal preamp node wiring
 
@@ -194,3 +210,25 @@ latch nodes now take mirrored met2 columns with two free columns on each side, s
 their partner where their spans do not cross, and alternate which net lies lower where they cross (the
 second row of each cross-quad). The pair source ps runs up the symmetry axis. xp and xn now carry 8.3
 and 8.6 fF with the same neighbours within 0.15 fF, and every decision of cmp_energy is right.
+
+## Drawn comparator decides +0.1 mV wrong (open)
+
+cmp_delay decides at ±0.1 mV. On the schematic it is right at every corner, but on the extracted
+comparator the +0.1 mV decisions come out 0 at every corner. cmp_offset with no mismatch gives a
+systematic offset of 0.38 mV at typical, 0.32 mV at slow, 0.38 mV at fast and 0.50 mV at fast_low.
+The preamp and latch nodes are wired as mirror images, yet their extracted capacitance still
+differs (xp 8.31 against xn 8.55 fF, lp 6.59 against ln 6.26 fF), because the free logic around them
+is not mirrored (the ns, clk and vss columns lie on one side) and each cross-quad half couples a
+little more to its own gate than to the other. Extra met2 on the lighter column was tried and
+dropped, since the added length ran beside the other node and made the difference worse. The
+offset is far inside the 5 mV row, but the delay budget at 0.1 mV cannot be read until everything
+within a few um of xp, xn, lp and ln is drawn symmetrically. It stays in signoff/pending.
+
+## Late preamp charge on the drawn comparator (open)
+
+cmp_energy's hand-over check reads 3.11% at slow and 3.34% at fast_low on the extracted comparator,
+against its 3% limit, where the schematic gave 1.10% and 2.30%. The cause is not isolated yet.
+The extracted netlist adds wiring to the tail nodes and to ps (21 fF with its well), which the
+PMOS tail may still be charging when the phase switch opens. The deck gives no energy
+figure at those corners, so the stretch row preamp_energy has none there either. It stays in
+signoff/pending with the comparator's redraw.

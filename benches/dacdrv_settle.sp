@@ -41,11 +41,13 @@ XD10 0 0 e10 vref vcm vdd 0 dacdrv
 XD11 0 0 e11 vref vcm vdd 0 dacdrv
 
 * TOP PLATE
-* The sampler tracks VCM for the whole run, so the top plate stays put and the driver sees
-* the full segment, more than it sees once the top plate floats.
+* The sampler is in hold and the top plate floats from VCM, as it does whenever the drivers
+* step. A bootstrapped switch cannot hold the top plate with smp tied high, since its capacitor
+* charges only in hold.
 Vin vin_src 0 {vcm}
 Rin vin_src vin 100
-XSMP vin top vdd vdd 0 sampler
+XSMP vin top 0 vdd 0 sampler
+.ic v(top)={vcm}
 * Comparator input pair, gate estimate
 Ccmp top 0 200f
 * Top plate to comparator and sampler, about 150 um of met2 at 0.1 fF/um

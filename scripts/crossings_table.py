@@ -73,7 +73,7 @@ def mismatch_rows(folder):
         raise FileNotFoundError(f"no mismatch runs of adc under {folder}")
     rows = []
     for run in runs:
-        found = figures(run / "run.log")
+        found = figures(run / "command.log")
         missing = [name for name in MISMATCH_FIGURES if name not in found]
         if missing:
             raise ValueError(f"{run.name} printed no {' '.join(missing)}")

@@ -19,10 +19,14 @@ FIRST_EOC_CYCLES = 16.5
 MACRO_SAVED = ["v(clk)", "v(eoc)", "v(dout0)", "v(vinp)", "v(vinn)"]
 
 
-def first_comparator_device():
-    """Instance and model of the first kit device of the comparator."""
+def first_comparator_device(netlist):
+    """Instance and model of the first kit device of the comparator in the simulated netlist.
+
+    The netlist is the one signoff hands the bench, so a drawn comparator is read from its
+    extracted netlist, whose devices are named apart from the schematic's.
+    """
     inside = False
-    for line in (ROOT / "circuits" / "comparator.spice").read_text().splitlines():
+    for line in netlist.read_text().splitlines():
         fields = line.split()
         if fields[:2] == [".subckt", "comparator"]:
             inside = True
@@ -30,11 +34,13 @@ def first_comparator_device():
             model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
             if model:
                 return fields[0].lower(), model.lower()
-    raise RuntimeError("no kit device found in circuits/comparator.spice")
+        elif inside and fields[:1] == [".ends"]:
+            break
+    raise RuntimeError(f"no kit device of the comparator found in {netlist}")
 
 
-def threshold_shift_mv(spice, path):
-    instance, model = first_comparator_device()
+def threshold_shift_mv(spice, path, netlist):
+    instance, model = first_comparator_device(netlist)
     vector = f"@m.{path}.{instance}.m{model}[delvto]"
     for line in spice.command(f"print {vector}"):
         match = re.match(r"\s*\S+\s*=\s*(\S+)", line)
@@ -85,7 +91,7 @@ def comparator_alone_offset(spice, corner):
     This is the reference for the tester, so it does not reuse the tester's search.
     """
     spice.load_lines(comparator_deck(corner).splitlines())
-    shift = threshold_shift_mv(spice, "xcmp")
+    shift = threshold_shift_mv(spice, "xcmp", corner.netlist)
     high_time = corner.duty * CLOCK_PERIOD
     read_time = 1.5 * CLOCK_PERIOD + 0.9 * high_time
     stop = read_time + 10e-9
@@ -124,7 +130,7 @@ class MacroFrames:
         image = compile_logic(corner.folder)
         stimulus = Stimulus([(0.0, 0.0)], 0.0, test_mode=True, dtest=512, steered=True)
         spice.load_lines(deck_text(corner, stimulus, image).splitlines())
-        self.shift = threshold_shift_mv(spice, "xmac.xcmp")
+        self.shift = threshold_shift_mv(spice, "xmac.xcmp", corner.netlist)
         spice.command("save " + " ".join(MACRO_SAVED))
 
         # The first frame after reset is a normal one; test frames follow its EOC.

@@ -232,3 +232,20 @@ The extracted netlist adds wiring to the tail nodes and to ps (21 fF with its we
 PMOS tail may still be charging when the phase switch opens. The deck gives no energy
 figure at those corners, so the stretch row preamp_energy has none there either. It stays in
 signoff/pending with the comparator's redraw.
+
+## testmode probed a device by its schematic name
+
+The first sign-off run with the drawn comparator stopped in testmode at both seeds. The bench prints
+the threshold shift of the comparator's first device from the comparator-alone run and from the
+macro, and it took that device's name from circuits/comparator.spice (xoi1). The extracted netlist
+names its devices apart (x0, x1 and so on), so ngspice had no such device. The bench now takes the
+first kit device of the comparator from the netlist that signoff hands it.
+
+## Driver settling bench held the top plate through the sampler
+
+At ss, -40 C, 1.98 V (make crossings) dacdrv_settle gave 0.43 LSB of error after 300 ns against
+0.25 LSB, where it had given 1e-11 LSB before the sampler was bootstrapped. The bench held the top
+plate at VCM through a sampler whose smp pin was tied to VDD. A bootstrapped switch charges its
+capacitor only in hold, so with smp always high its gate drive was undefined and the top plate was
+no longer held. The top plate now floats from VCM with the sampler in hold, as it does whenever the
+drivers step, and the bench settles to 1e-11 LSB at that crossing.

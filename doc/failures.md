@@ -246,6 +246,6 @@ first kit device of the comparator from the netlist that signoff hands it.
 At ss, -40 C, 1.98 V (make crossings) dacdrv_settle gave 0.43 LSB of error after 300 ns against
 0.25 LSB, where it had given 1e-11 LSB before the sampler was bootstrapped. The bench held the top
 plate at VCM through a sampler whose smp pin was tied to VDD. A bootstrapped switch charges its
-capacitor only in hold, so with smp always high its gate drive was undefined and the top plate was
-no longer held. The top plate now floats from VCM with the sampler in hold, as it does whenever the
+capacitor only in hold, so with smp always high the fixture no longer held the top plate as it had
+with the old switch. The top plate now floats from VCM with the sampler in hold, as it does whenever the
 drivers step, and the bench settles to 1e-11 LSB at that crossing.

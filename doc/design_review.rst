@@ -71,7 +71,8 @@ names the test or run that covers it, and says so plainly where that part is not
      - Offsets by binary search with alterparam in one run, a tester search of about 12 frames,
        minutes = 45 on adc and testmode, circuit faults aimed at sndr.
      - The CPU time of each bench, printed as cpu_s by adc and testmode and recorded in the
-       README from the first full CI run. The planted faults are not built yet.
+       README from the first full CI run. The layout fault is built and fails LVS; the circuit and
+       logic faults are not built yet.
    * - DR8
      - The thermometer rule had its polarity reversed.
      - minor
@@ -225,3 +226,32 @@ points of the kit and an ideal boosted gate. Every finding below was fixed in th
      - The delay budget is 200 ns at slow and fast_low, and the hand-over check passes at every
        corner.
      - cmp_energy and cmp_delay at every corner.
+
+State with the bootstrapped sampler and the drawn comparator
+------------------------------------------------------------
+
+These results are from `.ci/run` on commits f8f3b62 and f630e4b, from `make crossings` on commit
+86be220 (doc/crossings.md) and from `signoff sim` runs of the comparator benches on the schematic of
+commit 5c289fd.
+
+- DR16: sampler_hold droops by at most 0.013 LSB at every corner and crossing (0.012 LSB at
+  fast_low), and adc converts at fast_low with 0.46 LSB of INL on the extracted comparator.
+- DR17: not met. The extracted comparator takes 463.2 fJ at typical against 300 fJ, with 146.4 fF of
+  wiring. On the schematic it took 248.1 fJ, inside the 255 fJ set before drawing. The row stands
+  in signoff/pending with the attempts in doc/failures.md.
+- DR18: the NMOS carries the signal and the 2/0.5 um PMOS beside it keeps the differential injection
+  at 0.093 LSB or less at every corner and crossing. model_agreement waits for the model.
+- DR19: the largest gate-to-source or gate-to-drain voltage of any sampler device is 21 to 33 mV
+  below VDD + 0.1 V at every corner and crossing.
+- DR20: cmp_energy decides ±1.4 V in both modes. No gate with a PMOS takes xp or xn as its input.
+  The worst decision of the extracted comparator at typical is at +1.4 V.
+- DR21: cmp_noise at fast_low gives 0.79 mV on the extracted comparator and 0.40 mV on the
+  schematic, against 1.0 mV.
+- DR22: the drive at 1.5 V input is 0.86 VDD at fast_low and 0.89 VDD at slow.
+- DR23: the boost node's PMOS drains stay within 15 mV of forward bias on their well at every corner.
+- DR24: sampler_hold runs at the four corners and four crossings.
+- DR25: on the schematic, cmp_delay decides 0.1 mV in 78.3 ns at slow and 44.4 ns at fast_low, and
+  the hand-over check of cmp_energy passes at every corner. On the extracted comparator cmp_delay
+  decides +0.1 mV wrong at every corner, since the drawn comparator has 0.32 to 0.50 mV of
+  systematic offset, and the hand-over check fails at slow (3.11%) and fast_low (3.34%). Both stand
+  in signoff/pending.

@@ -42,7 +42,7 @@ model is not built yet, so no figure comes from it.
 | comparator_energy | cmp_energy.energy_fj | schematic | 248.1 fJ | 174.9 | 461.2 | 274.1 | 255 fJ before drawing | 6.9 fJ |
 | preamp_energy (stretch) | cmp_energy.preamp_ratio_pct | extracted | 40.7% | no figure | 35.6 | no figure | 60% | 19.3 points |
 | preamp_energy (stretch) | cmp_energy.preamp_ratio_pct | schematic | 41.0% | 56.0 | 36.1 | 45.3 | 60% | 4.0 points |
-| testmode_offset | worst of 2 seeds | extracted comparator | see Status | | | | 1.0 mV | |
+| testmode_offset | worst of 2 seeds | extracted comparator | 0.822 mV | | | | 1.0 mV | 0.178 mV |
 | sndr_slow, sndr_typical, model_agreement | | | not built | | | | | |
 
 The drawn comparator is 24.6 um x 45.0 um (1108 um2), and extraction adds 146.4 fF of wiring
@@ -53,7 +53,8 @@ figure at slow and fast_low on the extracted comparator, where its hand-over che
 VREF, nothing net from VCM) and 2.71 uW of logic power from OpenSTA at the run's activity.
 
 CPU time of that run, one thread a run with eight runs at once, was 1760, 1844, 1779 and 1739 s for
-adc at typical, slow, fast and fast_low, and the whole `.ci/run` took 2054 s of wall time.
+adc at typical, slow, fast and fast_low. testmode took 1957 and 1815 s for its two seeds in the run on
+f630e4b, whose whole `.ci/run` took 3263 s of wall time, over the 30 minutes CI aims at.
 
 The block benches are not run by `signoff run`. Their figures are from `make crossings` on commit
 86be220, which doc/crossings.md holds in full with the crossings of the ranges outside the locked

@@ -22,7 +22,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # BUILD
-build: circuits/cdac.spice build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_syn.v
+build: circuits/cdac.spice build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_syn.v build/gds/comparator.gds
 
 circuits/cdac.spice: circuits/make_cdac.py
 	$(PYTHON) $<
@@ -80,6 +80,11 @@ signoff: setup build
 	signoff run $(CONFIG)
 
 # LAYOUT
+# Every bench of signoff/donut_sar.toml simulates the extracted comparator, so build draws it too.
+# make layout always draws it again, as the layout fault's build needs.
+build/gds/comparator.gds: layout/comparator.py layout/draw.py
+	$(PYTHON) layout/comparator.py $@
+
 layout: setup
 	$(PYTHON) layout/comparator.py build/gds/comparator.gds
 

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from donut_sar.macro_deck import CLOCK_PERIOD, ROOT
+from benches.macro_deck import CLOCK_PERIOD, ROOT
 
 LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 

@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from donut_sar import measure
-from donut_sar.logic_power import logic_power_uw
-from donut_sar.macro_deck import (CLOCK_PERIOD, FRAME, RESET_CYCLES, Corner, Stimulus,
+from benches.logic_power import logic_power_uw
+from benches.macro_deck import (CLOCK_PERIOD, FRAME, RESET_CYCLES, Corner, Stimulus,
                                   compile_logic, deck_text)
 from donut_sar.waves import read_waves, codes_at_eoc, sampling_instants
 

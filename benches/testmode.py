@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from donut_sar import tester
-from donut_sar.macro_deck import (CLOCK_PERIOD, FRAME, ROOT, Corner, Stimulus, clock_source,
+from benches.macro_deck import (CLOCK_PERIOD, FRAME, ROOT, Corner, Stimulus, clock_source,
                                   compile_logic, deck_text)
 from donut_sar.ngspice import Ngspice
 from donut_sar.waves import bits_at, edges

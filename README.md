@@ -153,11 +153,11 @@ it takes its crossings from benches/ranges.toml, which holds corners outside the
 
 | bench | kind | prints |
 |---|---|---|
-| adc | command (donut_sar/adc_bench.py): sar_analog on transistors, sar_ctrl in Icarus through d_cosim, eight DC levels from -95% to +95% of full scale | inl_lsb, gain_error_pct, power_uw and its parts, cpu_s |
+| adc | command (benches/adc.py): sar_analog on transistors, sar_ctrl in Icarus through d_cosim, eight DC levels from -95% to +95% of full scale | inl_lsb, gain_error_pct, power_uw and its parts, cpu_s |
 | cmp_noise | deck with donut_sar/noise.py: .noise at each preamp phase's bias, windows from a transient | noise_mv, gain split |
 | cmp_offset | deck: bisection of the trip point with alterparam in one run, one seed a run | offset_mv |
 | cmp_energy | deck: decisions at ±1 mV, 0 V, ±0.5 V and ±1.4 V in both modes | energy_fj (worst decision), preamp_ratio_pct |
-| testmode | command (donut_sar/testmode_bench.py): comparator alone, then the tester on the macro in test mode at DTEST = 512, same seed | offset_error_mv, the threshold shift of one comparator device from both runs |
+| testmode | command (benches/testmode.py): comparator alone, then the tester on the macro in test mode at DTEST = 512, same seed | offset_error_mv, the threshold shift of one comparator device from both runs |
 | cmp_delay, cmp_wave | decks: decision delay at ±0.1 mV, preamp waveforms | |
 | sampler_ron | deck: on-resistance from fresh samples at 16 levels, injection at ±95%, gate stress over a track and hold cycle from 0.04 V to 1.46 V and back | ron_max_ohm, ron_even_spread_ohm, injection_lsb, stress_v, stress_margin_v |
 | sampler_hold, dacdrv_settle | decks: hold droop with the inputs swapped, driver settling and break-before-make | droop_lsb, settle_lsb, bbm_ns |

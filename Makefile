@@ -88,8 +88,23 @@ build/gds/comparator.gds: layout/comparator.py layout/draw.py
 layout: setup
 	$(PYTHON) layout/comparator.py build/gds/comparator.gds
 
-# NOT BUILT YET
-model sndr datasheet logic flow:
+# MODEL
+model sndr:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2
+	@exit 1
+
+# LOGIC
+logic:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2
+	@exit 1
+
+# FLOW
+flow:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2
+	@exit 1
+
+# DATASHEET
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -22,7 +22,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # BUILD
-build: circuits/cdac.spice build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_syn.v build/gds/comparator.gds
+build: circuits/cdac.spice build/rtl/sar_ctrl.vvp build/flow/sar_ctrl.v build/gds/comparator.gds
 
 circuits/cdac.spice: circuits/make_cdac.py
 	$(PYTHON) $<
@@ -30,13 +30,6 @@ circuits/cdac.spice: circuits/make_cdac.py
 build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
-
-build/rtl/sar_ctrl_syn.v: rtl/sar_ctrl.sv
-	mkdir -p build/rtl
-	TMPDIR=/tmp yosys -q -p "read_slang $<; synth -top sar_ctrl -flatten; \
-	  dfflibmap -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
-	  abc -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
-	  opt_clean -purge; stat; write_verilog -noattr $@" | tee build/rtl/synth.log
 
 # BENCHES
 sim: setup build
@@ -89,24 +82,40 @@ layout: setup
 	$(PYTHON) layout/comparator.py build/gds/comparator.gds
 
 # MODEL
-model sndr:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+model: setup build
+	$(PYTHON) -m pytest -q tests/test_model.py
+
+# The 20 draws at the slow and typical corners, then the slow corner with the comparator noise at
+# its row, which signoff does not run.
+sndr: setup build
+	$(SIM) sndr --corner slow,typical -j 2
+	signoff sim benches/ranges.toml sndr_noise_row --corner slow --out build/sndr_noise_row
 
 # LOGIC
 logic:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+	$(PYTHON) -m benches.logic build/logic
 
 # FLOW
+# The routed netlist and its parasitics (nominal, max and min RC) land at fixed paths.
+FLOW_PRODUCTS := build/flow/sar_ctrl.v build/flow/sar_ctrl.spef build/flow/sar_ctrl_max.spef \
+                 build/flow/sar_ctrl_min.spef
+
+$(FLOW_PRODUCTS) &: rtl/sar_ctrl.sv flow/config.mk flow/constraint.sdc flow/run.sh
+	flow/run.sh build/flow
+
 flow:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+	flow/run.sh build/flow
 
 # DATASHEET
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+# RUN is the folder of a whole sign-off run. The comparator's own run is read from beside it.
+RUN ?= build/signoff/donut_sar
+
+datasheet: setup
+	@test -f $(RUN)/spec/values.csv || { echo "make datasheet: no sign-off run in $(RUN)" \
+	  "(make signoff, or RUN=FOLDER)" >&2; exit 1; }
+	$(PYTHON) scripts/plot_transfer.py $(RUN) typical doc/adc_transfer.png
+	$(PYTHON) scripts/plot_spectrum.py $(RUN) slow doc/sndr_spectrum.png
+	$(PYTHON) scripts/datasheet.py $(RUN) doc/datasheet.md
 
 clean:
 	rm -rf build

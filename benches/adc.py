@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from donut_sar import measure
+from donut_sar import measure, model
+from benches.block_runs import write_parameters
 from benches.logic_power import logic_power_uw
 from benches.macro_deck import (CLOCK_PERIOD, FRAME, RESET_CYCLES, Corner, Stimulus,
                                   compile_logic, deck_text)
@@ -68,10 +69,12 @@ def main():
     if len(codes) < LEVELS:
         raise RuntimeError(f"only {len(codes)} conversions finished, {LEVELS} expected")
     codes = codes[:LEVELS]
-    held = []
+    held, plus, minus = [], [], []
     for time in instants[:LEVELS]:
         index = np.searchsorted(waves["time"], time)
-        held.append(waves["v(vinp)"][index] - waves["v(vinn)"][index])
+        plus.append(waves["v(vinp)"][index])
+        minus.append(waves["v(vinn)"][index])
+        held.append(plus[-1] - minus[-1])
     for level, sample in zip(levels, held):
         if abs(sample - level) > 0.02:
             raise RuntimeError(f"input {sample:.4f} V at a sampling instant, {level:.4f} V expected")
@@ -92,8 +95,22 @@ def main():
         analog += pin
     logic = logic_power_uw(folder, corner)
 
-    for level, code in zip(levels, codes):
-        print(f"# level {level * 1e3:+9.2f} mV  code {code:4d}")
+    # MODEL WITH NOISE OFF
+    start_blocks = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    blocks = write_parameters(corner, folder / "blocks", with_noise=False)
+    cpu_blocks = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start_blocks
+    parameters = model.Parameters.from_block_runs(blocks, corner.netlist, with_noise=False)
+    for line in parameters.describe():
+        print(f"# model parameter: {line}")
+    predicted = model.convert(parameters, model.draw_arrays(parameters), plus, minus)
+    differences = predicted.unrounded - np.array(codes)
+
+    for index, (level, code) in enumerate(zip(levels, codes)):
+        print(f"# level {level * 1e3:+9.2f} mV  code {code:4d}  model {predicted.codes[index]:4d} "
+              f"unrounded {predicted.unrounded[index]:8.3f}")
+        print(f"model_diff_{index}_lsb = {differences[index]:.4f}")
+    print(f"model_agree_lsb = {measure.worst_magnitude(differences):.4f}")
+    print(f"input_range_pct = {100 * model.input_range_v(parameters) / corner.vref:.3f}")
     print(f"inl_lsb = {inl:.4f}")
     print(f"gain_error_pct = {gain:.4f}")
     print(f"offset_code = {offset:.4f}")
@@ -101,6 +118,7 @@ def main():
     print(f"power_logic_uw = {logic:.4f}")
     print(f"power_uw = {analog * 1e6 + logic:.4f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_blocks_s = {cpu_blocks:.1f}")
 
 
 if __name__ == "__main__":

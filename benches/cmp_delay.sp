@@ -1,4 +1,4 @@
-comparator decision delay at 0.1 mV
+comparator decision delay at 0.1 mV beyond its trip point
 
 XDUT inp inn clk oneway q rdy vddp vdd vss comparator
 
@@ -11,13 +11,15 @@ VCM vcms 0 {vcm}
 RCM vcms vcm 100
 
 * INPUTS
-* A warm-up decision at -0.1 mV, then +0.1, -0.1 and +0.1 mV, each step 300 ns before its clock.
-.param vin=0.1m period=1.0417u high=469n start=300n
+* The comparator's own trip point is found first, since the drawn one has a systematic offset of a
+* few tenths of a millivolt. Then a warm-up decision at trip - 0.1 mV, and trip + 0.1, - 0.1 and
+* + 0.1 mV, each step 300 ns before its clock.
+.param vin=0.1m trip=0 period=1.0417u high=469n start=300n
 .param t1={start+period-300n} t2={t1+period} t3={t2+period}
-VIP inps 0 PWL(0 {vcm-vin/2} {t1} {vcm-vin/2} {t1+2n} {vcm+vin/2} {t2} {vcm+vin/2} {t2+2n} {vcm-vin/2}
-+ {t3} {vcm-vin/2} {t3+2n} {vcm+vin/2})
-VIN inns 0 PWL(0 {vcm+vin/2} {t1} {vcm+vin/2} {t1+2n} {vcm-vin/2} {t2} {vcm-vin/2} {t2+2n} {vcm+vin/2}
-+ {t3} {vcm+vin/2} {t3+2n} {vcm-vin/2})
+VIP inps 0 PWL(0 {vcm+(trip-vin)/2} {t1} {vcm+(trip-vin)/2} {t1+2n} {vcm+(trip+vin)/2}
++ {t2} {vcm+(trip+vin)/2} {t2+2n} {vcm+(trip-vin)/2} {t3} {vcm+(trip-vin)/2} {t3+2n} {vcm+(trip+vin)/2})
+VIN inns 0 PWL(0 {vcm-(trip-vin)/2} {t1} {vcm-(trip-vin)/2} {t1+2n} {vcm-(trip+vin)/2}
++ {t2} {vcm-(trip+vin)/2} {t2+2n} {vcm-(trip-vin)/2} {t3} {vcm-(trip-vin)/2} {t3+2n} {vcm-(trip+vin)/2})
 RIP inps inp 100
 RIN inns inn 100
 XCAP inp vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71
@@ -39,13 +41,57 @@ CLR rdy vss 6f
 .save v(vdd) v(clk) v(q) v(rdy)
 
 .control
+* TRIP POINT
+* A binary search to 10 uV on the second decision, with the same input on every cycle.
+set low = -5m
+set high = 5m
+set errors = 0
+alterparam vin = 0
+alterparam trip = $low
+reset
+tran 0.1n 1.85u
+meas tran qlevel find v(q) at=1.2997u
+let bit = qlevel gt (v(vdd)[0] / 2)
+set low_bit = "$&bit"
+alterparam trip = $high
+reset
+tran 0.1n 1.85u
+meas tran qlevel find v(q) at=1.2997u
+let bit = qlevel gt (v(vdd)[0] / 2)
+set high_bit = "$&bit"
+if ($low_bit <> 0) | ($high_bit <> 1)
+  echo "error: trip point outside -5 to 5 mV"
+  set errors = 1
+end
+let width = $high - $low
+while (width > 10u) & ($errors = 0)
+  let middle = ($low + $high) / 2
+  set trip = "$&middle"
+  alterparam trip = $trip
+  reset
+  tran 0.1n 1.85u
+  meas tran qlevel find v(q) at=1.2997u
+  if qlevel gt (v(vdd)[0] / 2)
+    set high = $trip
+  else
+    set low = $trip
+  end
+  let width = $high - $low
+end
+let trip_point = ($low + $high) / 2
+set trip = "$&trip_point"
+alterparam trip = $trip
+alterparam vin = 0.1m
+reset
+
+* DELAY
 tran 0.05n 3.9u
 let half = v(vdd)[0] / 2
 let period = 1.0417u
 let start = 300n
 let high = 469n
 let worst = 0
-let errors = 0
+let errors = $errors
 let k = 1
 while k < 4
   let t0 = start + k * period - 10n
@@ -77,7 +123,9 @@ while k < 4
 end
 let delay_ns = worst * 1e9
 let margin_ns = (high - worst) * 1e9
+let trip_mv = $trip * 1e3
 if errors = 0
+  echo "trip_mv = $&trip_mv"
   echo "delay_ns = $&delay_ns"
   echo "delay_margin_ns = $&margin_ns"
 end

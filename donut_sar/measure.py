@@ -71,6 +71,12 @@ def gain_error_pct(levels_v, codes, vref):
 
 # POWER
 
+def worst_magnitude(values):
+    """The largest magnitude of a list of differences."""
+    values = _series("differences", values, 1)
+    return float(np.max(np.abs(values)))
+
+
 def mean_power(time_s, voltage_v, current_a):
     """Mean power drawn from one pin over the window, in watts.
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from donut_sar.measure import (best_fit_line, gain_error_pct, inl_lsb, mean_power, offset_code,
-                               total_power)
+                               total_power, worst_magnitude)
 
 VREF = 1.5
 IDEAL_SLOPE = 1024 / (2 * VREF)
@@ -143,3 +143,16 @@ def test_bad_pin_fails():
         total_power({"vref": ([0.0, 1.0], [1.5, 1.5])})
     with pytest.raises(ValueError, match="vdd"):
         total_power({"vdd": ([0.0, 1.0], [1.8, 1.8], [1e-6])})
+
+
+# WORST DIFFERENCE
+
+@pytest.mark.parametrize("values", [[0.3, -0.7, 0.1], [0.1, -0.7, 0.3], [-0.7, 0.3]])
+def test_worst_magnitude_in_any_order(values):
+    assert worst_magnitude(values) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("values", [None, [], ["a"], [0.1, float("nan")]])
+def test_worst_magnitude_refuses_bad_input(values):
+    with pytest.raises(ValueError):
+        worst_magnitude(values)

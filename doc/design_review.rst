@@ -39,8 +39,9 @@ names the test or run that covers it, and says so plainly where that part is not
      - serious
      - The model takes the corner's unit and the top plate's charge against voltage from a DC sweep of
        the transistor netlist.
-     - Not built yet: the model and its unit test (20 fF more top-plate capacitance moves the +95%
-       code by about one) come with the model. model_agreement stands in signoff/pending.
+     - adc, which runs the model with noise off on its eight levels at every corner and prints
+       model_agree_lsb and each level's unrounded difference, and the model test in which 20 fF
+       more top-plate capacitance moves the +95% code by about one (tests/test_model.py).
    * - DR4
      - DOUT[0] stuck, or an offset beyond the search range: the search converges to an end and reports
        it. A 5 to 5 vote has no meaning.
@@ -55,8 +56,9 @@ names the test or run that covers it, and says so plainly where that part is not
      - serious
      - 3 um x 3 um units (10.2 pF a side), sampler budgeted by the even part of its on-resistance,
        both lines in the noise budget.
-     - sampler_ron prints the even part at the slow corner. The sndr block runs and the model are not
-       built yet (signoff/pending).
+     - sndr, whose block runs give the sampler's on-resistance and the top plate's charge against
+       voltage at the corner and which prints each line of the budget as the model finds it, and
+       one run of sndr at slow with the comparator noise at its 1.0 mV row (make sndr).
    * - DR6
      - comparator_offset at typical: with the latch enabled at the hand-over the PMOS pair carries
        nearly all the gain, which gives about 5 mV of offset.
@@ -70,15 +72,16 @@ names the test or run that covers it, and says so plainly where that part is not
      - serious
      - Offsets by binary search with alterparam in one run, a tester search of about 12 frames,
        minutes = 45 on adc and testmode, circuit faults aimed at sndr.
-     - The CPU time of each bench, printed as cpu_s by adc and testmode and recorded in the
-       README from the first full CI run. The layout fault is built and fails LVS; the circuit and
-       logic faults are not built yet.
+     - The CPU time of each bench, printed as cpu_s by adc, testmode, sndr, logic and flow and
+       recorded in the README from the CI run. The layout fault fails LVS, the two circuit faults
+       (a cdac unit left out, a bootstrap capacitor drawn too small) fail sndr_slow, and the logic
+       fault fails logic_bench.
    * - DR8
      - The thermometer rule had its polarity reversed.
      - minor
      - k segments at dn on the P side for the 3-bit result k.
-     - adc at every corner. The logic bench, which models the arrays from charge conservation, is not
-       built yet.
+     - adc at every corner, and the logic bench (tests/sar_ctrl_tb.sv), which models the arrays from
+       charge conservation and the up and dn wires and checks every code.
    * - DR9
      - A 45% duty cycle leaves 469 ns a half period, not 520 ns.
      - minor
@@ -93,7 +96,8 @@ names the test or run that covers it, and says so plainly where that part is not
      - An asynchronous reset could cut a cclk pulse short.
      - minor
      - The cclk gate register is reset synchronously.
-     - Not built yet: the reset test of the logic bench.
+     - The logic bench asserts reset in each half of each of the 12 cycles and checks every cclk
+       pulse width, and the reset test in Icarus counts unknown outputs after reset.
    * - DR12
      - Test mode firing during sampling would judge the tracking input.
      - minor
@@ -108,7 +112,8 @@ names the test or run that covers it, and says so plainly where that part is not
      - The top-plate parasitic shrinks the DAC's range, so codes clip before full scale.
      - minor
      - The datasheet states the range.
-     - Not built yet: the datasheet.
+     - adc prints input_range_pct from the model's parameters at every corner, and the datasheet
+       states the range.
    * - DR15
      - ngspice keeps the first definition of a subcircuit, so the comparator alone and the macro may
        not share one mismatch draw.

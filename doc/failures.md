@@ -211,18 +211,19 @@ their partner where their spans do not cross, and alternate which net lies lower
 second row of each cross-quad). The pair source ps runs up the symmetry axis. xp and xn now carry 8.3
 and 8.6 fF with the same neighbours within 0.15 fF, and every decision of cmp_energy is right.
 
-## Drawn comparator decides +0.1 mV wrong (open)
+## Drawn comparator decides +0.1 mV wrong
 
-cmp_delay decides at ±0.1 mV. On the schematic it is right at every corner, but on the extracted
-comparator the +0.1 mV decisions come out 0 at every corner. cmp_offset with no mismatch gives a
-systematic offset of 0.38 mV at typical, 0.32 mV at slow, 0.38 mV at fast and 0.50 mV at fast_low.
-The preamp and latch nodes are wired as mirror images, yet their extracted capacitance still
-differs (xp 8.31 against xn 8.55 fF, lp 6.59 against ln 6.26 fF), because the free logic around them
-is not mirrored (the ns, clk and vss columns lie on one side) and each cross-quad half couples a
-little more to its own gate than to the other. Extra met2 on the lighter column was tried and
-dropped, since the added length ran beside the other node and made the difference worse. The
-offset is far inside the 5 mV row, but the delay budget at 0.1 mV cannot be read until everything
-within a few um of xp, xn, lp and ln is drawn symmetrically. It stays in signoff/pending.
+cmp_delay decided at ±0.1 mV about zero. On the schematic it was right at every corner, but on the
+extracted comparator the +0.1 mV decisions came out 0 at every corner. cmp_offset with no mismatch
+gives a systematic offset of 0.59 to 0.89 mV on the drawn comparator, because the free logic around
+the preamp and latch nodes is not mirrored (the ns, clk and vss columns lie on one side), so xp and xn
+carry 8.31 and 8.55 fF and lp and ln 6.59 and 6.26 fF. Extra met2 on the lighter column was tried and
+dropped, since the added length ran beside the other node and made the difference worse. The offset
+is far inside the 5 mV row, and any real comparator has an offset of millivolts, so a decision at
+0.1 mV about zero says nothing about its speed. cmp_delay now finds the comparator's own trip point
+first, by bisection to 10 uV, and times the decisions at 0.1 mV either side of it. The extracted
+comparator then decides in 55.5, 119.7, 37.1 and 66.4 ns at typical, slow, fast and fast_low (trip
+points 0.69, 0.59, 0.68 and 0.89 mV), inside the 200 ns budget.
 
 ## Late preamp charge on the drawn comparator (open)
 
@@ -249,3 +250,22 @@ plate at VCM through a sampler whose smp pin was tied to VDD. A bootstrapped swi
 capacitor only in hold, so with smp always high the fixture no longer held the top plate as it had
 with the old switch. The top plate now floats from VCM with the sampler in hold, as it does whenever the
 drivers step, and the bench settles to 1e-11 LSB at that crossing.
+
+## Controller output smp timed as a rising-edge output
+
+The first routed controller missed setup by 106 ns at smp. smp falls with sample_end, a register on
+the falling edge of clk, but the constraints gave it the 0.6-period output delay of the registered
+outputs, which leaves only 0.4 of the period from the rising edge. smp and cclk, which both change
+on the falling edge, now share an output delay of 0.2 of the period, and the setup slack is 310 ns.
+
+## Logic power several times the synthesised estimate
+
+On the routed controller, OpenSTA gave 7.38 uW at the activity of the typical adc run, against
+2.68 uW for the synthesised netlist. There were two causes. The stock clock tree of eight clkbuf_16
+and a dummy load drew 2.4 uW at 960 kHz, and the synthesised estimate had annotated only the ports,
+since read_vcd finds pins by name and left every register output to OpenSTA's propagation. The tree
+is now built from clkbuf_2 without dummy loads (0.84 uW), and every register output takes its
+activity from the VCD by instance name. The routed figure is 5.73 uW at typical against the 3 uW
+budget line of sar_ctrl. The rest is the registers' own clock power (about 2 uW), the buffers the
+flow adds and the wire capacitance, so the budget line would need fewer or gated registers. The
+macro stays far inside the 25 uW row.

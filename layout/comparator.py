@@ -90,6 +90,9 @@ QUIET = {"xp", "xn", "lp", "ln"}
 # The pair's source runs up the axis, so it sees both halves alike
 CENTRE = ["ps"]
 
+# The vddp column stays over the precharge tap, so the tail row's channel keeps its order
+FIXED = {"vddp": -15}
+
 
 def rows():
     def stacks(*specs):
@@ -112,10 +115,14 @@ def rows():
         Row([Segment("p", "ps", stacks(pmos_a))], axis=(0, 0, 0)),
         Row([Segment("p", "ps", stacks(pmos_b))], axis=(0, 0, 0)),
         # oneway precharge
-        Row([Segment("p", "vddp", stacks(
-            ["xp", ("XPP", "clk"), "pre", ("XPN", "clk"), "xn"],
-            ["pre", ("XPO", "onewayb"), "vddp"],
-        ), margin=3000)], axis=(0, 0, 0)),
+        # The tap and the mode switch sit out to the left, where the vddp column lands, so no vddp
+        # wiring lies under xp, xn or ps. Their fall after the hand-over would draw on vddp. The
+        # well of the pair reaches past both preamp columns, so they see it alike.
+        Row([
+            Segment("p", "vddp", stacks(["vddp", ("XPO", "onewayb"), "pre"]), margin=600),
+            Segment("p", "vddp", stacks(["xp", ("XPP", "clk"), "pre", ("XPN", "clk"), "xn"]),
+                    margin=1400, tap=False),
+        ], axis=(1, 0, 0)),
         Row([Segment("n", "vss", stacks(dummy_n, nmos_a, dummy_n))], axis=(0, 1, 1)),
         Row([Segment("n", "vss", stacks(dummy_n, nmos_b, dummy_n))], axis=(0, 1, 1)),
         # detector, preamp reset, regenerative latch, NMOS tail, phase and reset logic
@@ -185,7 +192,7 @@ def main():
     args = parser.parse_args()
     floorplan = rows()
     check_fingers(floorplan)
-    layout, cell = draw(floorplan, PAIRS, PORTS, "comparator", QUIET, CENTRE)
+    layout, cell = draw(floorplan, PAIRS, PORTS, "comparator", QUIET, CENTRE, FIXED)
     os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
     layout.write(args.gds)
     box = cell.dbbox()

@@ -91,6 +91,7 @@ class Segment:
     bulk: str
     stacks: list
     margin: int = 0          # tap and rail drawn this far past the devices, room for a riser
+    tap: bool = True         # without a tap, the well joins the segment on its left
     x0: int = 0
     x1: int = 0
 
@@ -244,7 +245,7 @@ def up_stubs(row):
 def rails(rows):
     """(row index, net, x0, x1) of the met1 rail over each segment's tap."""
     return [(r, segment.bulk, segment.x0, segment.x1)
-            for r, row in enumerate(rows) for segment in row.segments]
+            for r, row in enumerate(rows) for segment in row.segments if segment.tap]
 
 
 # COLUMNS AND TRACKS
@@ -289,7 +290,7 @@ def nearest_column(columns, target, low, high, allowed=None, mirror=False, guard
     raise RuntimeError("no free met2 column")
 
 
-def plan_wiring(rows, pairs, quiet=(), centre=()):
+def plan_wiring(rows, pairs, quiet=(), centre=(), fixed=None):
     """Choose met2 columns for nets that join several rows, then fill each channel with tracks."""
     presence = {}     # net -> {row: [x]}
     for r, row in enumerate(rows):
@@ -330,6 +331,11 @@ def plan_wiring(rows, pairs, quiet=(), centre=()):
         return sum(xs) / len(xs)
 
     done = set()
+    for net, column in (fixed or {}).items():
+        low, high = levels(net)
+        columns.take(column, low, high)
+        verticals[net] = [column, low, high]
+        done.add(net)
     for net in centre:
         low, high = levels(net)
         columns.take(0, low, high)
@@ -561,18 +567,24 @@ def draw_tap(canvas, row, segment):
     for i in range(count):
         canvas.square("mcon", start + i * 360, y, CONTACT)
     canvas.box("met1", x0 + 20, y - 185, x1 - 20, y + 185)
-
-    middle = y0 + TAP_HEIGHT + TAP_GAP // 2
-    tap_implant, diff_implant = ("psdm", "nsdm") if segment.polarity == "n" else ("nsdm", "psdm")
-    diff_top = row.diff_bottom + max(stack.width for stack in segment.stacks)
-    canvas.box(tap_implant, x0 - IMPLANT_EDGE, y0 - IMPLANT_EDGE, x1 + IMPLANT_EDGE, middle)
-    canvas.box(diff_implant, x0 - IMPLANT_EDGE, middle, x1 + IMPLANT_EDGE, diff_top + IMPLANT_EDGE)
+    draw_implants(canvas, row, segment)
     return y
 
 
-def draw(rows, pairs, ports, name, quiet=(), centre=()):
+def draw_implants(canvas, row, segment):
+    y0 = row.base
+    x0, x1 = segment.x0, segment.x1
+    middle = y0 + TAP_HEIGHT + TAP_GAP // 2
+    tap_implant, diff_implant = ("psdm", "nsdm") if segment.polarity == "n" else ("nsdm", "psdm")
+    diff_top = row.diff_bottom + max(stack.width for stack in segment.stacks)
+    if segment.tap:
+        canvas.box(tap_implant, x0 - IMPLANT_EDGE, y0 - IMPLANT_EDGE, x1 + IMPLANT_EDGE, middle)
+    canvas.box(diff_implant, x0 - IMPLANT_EDGE, middle, x1 + IMPLANT_EDGE, diff_top + IMPLANT_EDGE)
+
+
+def draw(rows, pairs, ports, name, quiet=(), centre=(), fixed=None):
     place_rows(rows)
-    verticals, direct, risers, presence = plan_wiring(rows, pairs, quiet, centre)
+    verticals, direct, risers, presence = plan_wiring(rows, pairs, quiet, centre, fixed)
     stack_rows(rows)
 
     layout = db.Layout()
@@ -590,13 +602,17 @@ def draw(rows, pairs, ports, name, quiet=(), centre=()):
                     return track_y(row, track) + CONTACT // 2
             return None
 
-        for segment in row.segments:
-            rail_y[(r, segment.bulk)] = draw_tap(canvas, row, segment)
+        for number, segment in enumerate(row.segments):
+            if segment.tap:
+                rail_y[(r, segment.bulk)] = draw_tap(canvas, row, segment)
+            else:
+                draw_implants(canvas, row, segment)
             diff_top = row.diff_bottom + max(stack.width for stack in segment.stacks)
             for stack in segment.stacks:
                 draw_stack(canvas, row, segment, stack, track_of)
             if segment.polarity == "p":
-                wells.append([segment.bulk, segment.x0 - WELL_EDGE, row.base - WELL_EDGE,
+                left = segment.x0 if segment.tap else row.segments[number - 1].x1
+                wells.append([segment.bulk, left - WELL_EDGE, row.base - WELL_EDGE,
                               segment.x1 + WELL_EDGE, diff_top + WELL_EDGE])
                 if all_lvt(segment):
                     lvt.append([segment.x0 - LVT_EDGE, row.diff_bottom - LVT_EDGE,

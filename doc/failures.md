@@ -225,14 +225,26 @@ first, by bisection to 10 uV, and times the decisions at 0.1 mV either side of i
 comparator then decides in 55.5, 119.7, 37.1 and 66.4 ns at typical, slow, fast and fast_low (trip
 points 0.69, 0.59, 0.68 and 0.89 mV), inside the 200 ns budget.
 
-## Late preamp charge on the drawn comparator (open)
+## Late preamp charge on the drawn comparator
 
-cmp_energy's hand-over check reads 3.11% at slow and 3.34% at fast_low on the extracted comparator,
-against its 3% limit, where the schematic gave 1.10% and 2.30%. The cause is not isolated yet.
-The extracted netlist adds wiring to the tail nodes and to ps (21 fF with its well), which the
-PMOS tail may still be charging when the phase switch opens. The deck gives no energy
-figure at those corners, so the stretch row preamp_energy has none there either. It stays in
-signoff/pending with the comparator's redraw.
+cmp_energy's hand-over check read 3.11% at slow (oneway mode, ±1 mV) and 3.34% at fast_low
+(bidirectional, ±0.5 V) on the extracted comparator, against its 3% limit. Splitting the vddp
+current by element showed that the tail was off and that the limiter refilled as on the
+schematic (0.36 fC). The excess was displacement current. The met2 columns of xp, xn and ps
+crossed the precharge row's vddp tap, li strip and met1 rail and a vddp track across its channel,
+and XPO's vddp source lay under the xn column, so xp, xn and ps carried 0.43, 0.34 and 0.74 fF to
+vddp. When the preamp nodes fall in the NMOS phase, all of that charge comes from vddp after the
+hand-over (0.30 fC through xn and 0.20 fC through ps at +0.5 V and fast_low, 1.19 fC through xp
+and xn in oneway mode at slow). The precharge row is now two segments. XPO and the only tap sit
+out to the left under the vddp column, and XPP and XPN have no tap of their own, since their well
+joins XPO's. The vddp column is held at its old place, because letting it follow the new rail
+reshuffled the tail row's channel, put phaseb beside ps and cost 6 fJ. The coupling to vddp is now
+0.11, 0.07 and 0.20 fF, and the check reads 1.27% at typical, 1.79% at slow, 2.02% at fast and
+2.36% at fast_low (cmp_energy, extracted).
+The worst decision at typical (+1.4 V) reads 463.44 fJ against 463.24 fJ before, while the other six
+decisions and the mean fall (410.44 against 411.12 fJ). The window of that decision takes in the next
+decision's input step, and the old layout's coupling from the inputs to vddp had returned 0.4 fC of
+it to the supply pin. The noise fell to 0.405, 0.278, 0.521 and 0.767 mV.
 
 ## testmode probed a device by its schematic name
 
@@ -269,3 +281,28 @@ activity from the VCD by instance name. The routed figure is 5.73 uW at typical 
 budget line of sar_ctrl. The rest is the registers' own clock power (about 2 uW), the buffers the
 flow adds and the wire capacitance, so the budget line would need fewer or gated registers. The
 macro stays far inside the 25 uW row.
+
+## Model codes against the transistor codes at typical (open)
+
+adc runs the model with noise off on its eight levels and prints the unrounded model code minus the
+transistor code at each level. On commit 2564fc1 (`signoff sim` of adc at the four corners, extracted
+comparator) the worst difference was 1.062 LSB at typical, at +1.018 V, against the 1 LSB row, and
+0.704, 0.621 and 0.521 LSB at slow, fast and fast_low. The transistor code is an integer, so up to
+0.5 LSB of every difference is its own rounding, and the model may be off by about 0.5 LSB at most.
+At typical the differences run from -0.88 LSB below mid-scale to +1.06 LSB above it, so the model's
+gain is about 0.14% above the transistors' there (0.04 to 0.09% at the other corners), against the
+0.1% that the plan gives the model.
+
+Three checks were run to find the cause, none of which is yet a fix:
+- A static conversion of the macro at typical, with each level sampled and the DAC then set straight
+  to the final state of the transistor code, the comparator held in reset. Its residue differed
+  from the model's for the same state by 0.09 LSB at ±0.2 V and 0.28 to 0.33 LSB at ±1 to 1.4 V, with
+  the model's code further from mid-scale. So part of the difference is static, as if the model
+  carried 6 to 13 fF more top-plate capacitance than the conversion sees.
+- The same with the comparator clocked after the DAC moved: the difference grew to 0.15 to 0.60 LSB,
+  so the decisions themselves move charge on the floating top plates that the model leaves out.
+- The charge sweep with ramps of 50 ns, 200 ns, 2 us, 20 us and 200 us: from 200 ns to 200 us the
+  capacitance about VCM changed by under 2 fF, so no slow node of the comparator explains the
+  static part. A sweep with the comparator clocked, read once a cycle in reset, scattered by tens of
+  fF and was not used.
+The row stays in signoff/pending with its best figure, 1.062 LSB at typical.

@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification before any design work, by readers who had no part in it.
 They worked through concrete cases by reading and arithmetic, with single-device operating points of
 the kit for the PMOS thresholds and leakage. Every finding below was fixed in the plan. The last column
-names the test or run that covers it, and says so plainly where that part is not built yet.
+names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +260,37 @@ commit 5c289fd.
   decides +0.1 mV wrong at every corner, since the drawn comparator has 0.32 to 0.50 mV of
   systematic offset, and the hand-over check fails at slow (3.11%) and fast_low (3.34%). Both stand
   in signoff/pending.
+
+State with the model, the logic and the flow
+--------------------------------------------
+
+These results are from `.ci/run` on a clean clone of commit 7bc5d70, and from `signoff sim` runs of
+cmp_delay and of sndr with the comparator noise at its row on the same commit. The items that this
+stage built are covered as follows.
+
+- DR3: not met at typical. adc prints the model's unrounded difference at every level and corner,
+  and the worst is 1.027 LSB at typical against 1 LSB, and 0.641, 0.630 and 0.618 LSB at slow, fast
+  and fast_low. The model takes the corner's unit (23.48 fF at slow, 19.85 fF at typical, 16.61 fF at
+  fast and fast_low) and the top plate's charge against voltage from the sweep, and the 20 fF model
+  test moves the +95% code by one within 0.2. A static conversion shows the model's gain 0.06 to
+  0.13% above the transistors' before any decision, which is the rest of the miss
+  (doc/failures.md). The row stands in signoff/pending.
+- DR5: sndr at slow gives 60.37 dB for the worst of 20 draws. The sampler's even part adds 0.048 mV
+  and the parasitic's voltage dependence 0.160 mV, against 0.6 and 0.3 mV in the budget. With the
+  comparator noise at its 1.0 mV row the worst draw gives 57.07 dB, 2.07 dB above the row.
+- DR7: adc took 1634 to 1701 s of CPU for its transient and 160 to 168 s for the model's block runs,
+  sndr 218 to 226 s, logic 11.5 s and flow 224 s. Each fault reruns only its own row.
+- DR8: the logic bench models the arrays from charge conservation and the up and dn wires, and finds
+  no failure in 423081 checks. A reversed thermometer was one of the slips it caught in a copy.
+- DR11: the logic bench asserts reset in each half of each cycle and checks that no cclk pulse is
+  cut short. When reset comes in the high phase of cycles 2 to 11, one whole cclk pulse still
+  follows it while smp is high, and nothing captures that decision.
+- DR14: the input range is 98.54 to 98.73% of full scale at the four corners (adc.input_range_pct),
+  which the datasheet states.
+- DR1 and DR25: cmp_delay now times the decisions at 0.1 mV either side of the comparator's own trip
+  point, since the drawn comparator has 0.49 to 0.80 mV of systematic offset. It decides in 55.3,
+  119.3, 36.9 and 66.1 ns at the four corners and in 36.9 to 119.3 ns at the crossings. With the
+  precharge row redrawn, the hand-over check of cmp_energy passes at every corner (1.27, 1.79, 2.02
+  and 2.36%).
+- DR17: still not met, 463.4 fJ at typical on the extracted comparator.
+- DR18: model_agreement at fast_low, where the sampler injects most, is 0.618 LSB.

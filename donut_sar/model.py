@@ -229,10 +229,12 @@ class Parameters:
             f"{self.parasitic_n.at(2 * mid) * 1e15:.1f} fF at 0 V / VCM / 2 VCM "
             f"({where}, charge block run)",
             f"comparator offset {self.offset_v * 1e3:.4f} mV ({where}, cmp_offset deck)",
-            f"comparator noise {self.noise_v * 1e3:.4f} mV rms ({where}, cmp_noise deck)",
             f"kT/C {self.ktc_v(mid) * 1e3:.4f} mV rms a side at VCM ({where}, "
             f"{self.temperature_c:g} C and the plate's capacitance)",
         ]
+        if self.noise_v > 0:
+            lines.append(f"comparator noise {self.noise_v * 1e3:.4f} mV rms ({where}, "
+                         "cmp_noise deck)")
         if self.ron is not None:
             lines.append(f"sampler on-resistance {self.ron.y.min():.1f} to {self.ron.y.max():.1f} ohm "
                          f"from 0 to {self.ron.x[-1]:.2f} V ({where}, sampler block run)")

@@ -765,8 +765,9 @@ def write_datasheet(run, output, plots):
              ("power_uw", "total")]
     text += ["## Power", "",
              "Mean power over the conversions of the adc bench, in uW. A pin that returns "
-             "charge counts as zero. The logic power is OpenSTA's report_power on the synthesised "
-             "sar_ctrl with the activity of the same run.", ""]
+             "charge counts as zero. The logic power is OpenSTA's report_power on the routed "
+             "sar_ctrl (build/flow) with its extracted parasitics and the activity of the same "
+             "run.", ""]
     text += table(["corner", *[words for _, words in parts]],
                   [[corner, *[figure_or(adc[corner], name) for name, _ in parts]]
                    for corner in corners])

@@ -20,45 +20,111 @@ the DAC at a code and puts every comparator decision on DOUT[0], so a tester can
 
 ## Results
 
-The macro figures below are from `.ci/run` on a clean clone of commit f8f3b62 (`signoff run` on
-signoff/donut_sar.toml and signoff/comparator.toml). In those runs the comparator is its extracted
-layout and the sampler, arrays and drivers are schematics with junction areas and estimated wire
-loads; signoff labels such rows "on the schematic" because those three blocks are not drawn. The
-schematic column of the comparator rows is from `signoff sim` runs of the comparator benches on the
-comparator of commit 5c289fd with its estimated wire loads. The testmode row is from the same
-`.ci/run` on commit f630e4b, since the run on f8f3b62 stopped in testmode (see doc/failures.md). The
-model is not built yet, so no figure comes from it.
+The figures below are from `.ci/run` on a clean clone of commit 7bc5d70 with an empty HOME
+(`signoff run` on signoff/donut_sar.toml and signoff/comparator.toml). In those runs the comparator
+is its extracted layout, and the sampler, arrays and drivers are schematics with junction areas and
+estimated wire loads. signoff labels such rows "on the schematic" because those three blocks are
+not drawn. The sndr rows and model_agreement come from the model, with its parameters from block
+runs of the same netlists at the same corner.
 
 | row | figure | source | typical | slow | fast | fast_low | limit | worst margin |
 |---|---|---|---|---|---|---|---|---|
-| conversion_typical, conversion | adc.inl_lsb | extracted comparator | 0.61 LSB | 0.40 | 0.46 | 0.46 | 2 LSB | 1.39 LSB |
-| gain_error (reported) | adc.gain_error_pct | extracted comparator | 1.09% | 0.93 | 1.33 | 1.33 | none | |
-| power | adc.power_uw | extracted comparator | 3.82 uW | 3.24 | 8.41 | 6.76 | 25 uW at typical | 21.2 uW |
-| comparator_noise | cmp_noise.noise_mv | extracted | 0.424 mV rms | 0.293 | 0.545 | 0.791 | 1.0 mV rms | 0.209 mV |
-| comparator_noise | cmp_noise.noise_mv | schematic | 0.309 mV rms | 0.213 | 0.378 | 0.403 | 1.0 mV rms | 0.597 mV |
-| comparator_offset | sigma of 40 seeds | extracted | 4.44 mV | | | | 5 mV | 0.56 mV |
-| comparator_offset | sigma of 40 seeds | schematic | 3.22 mV | | | | 5 mV | 1.78 mV |
-| comparator_energy | cmp_energy.energy_fj | extracted | 463.2 fJ (missed) | | 824.9 | | 300 fJ at typical | -163.2 fJ |
-| comparator_energy | cmp_energy.energy_fj | schematic | 248.1 fJ | 174.9 | 461.2 | 274.1 | 255 fJ before drawing | 6.9 fJ |
-| preamp_energy (stretch) | cmp_energy.preamp_ratio_pct | extracted | 40.7% | no figure | 35.6 | no figure | 60% | 19.3 points |
-| preamp_energy (stretch) | cmp_energy.preamp_ratio_pct | schematic | 41.0% | 56.0 | 36.1 | 45.3 | 60% | 4.0 points |
-| testmode_offset | worst of 2 seeds | extracted comparator | 0.822 mV | | | | 1.0 mV | 0.178 mV |
-| sndr_slow, sndr_typical, model_agreement | | | not built | | | | | |
+| conversion_typical, conversion | adc.inl_lsb | extracted comparator | 0.50 LSB | 0.40 | 0.46 | 0.46 | 2 LSB | 1.50 LSB |
+| gain_error (reported) | adc.gain_error_pct | extracted comparator | 1.10% | 0.93 | 1.33 | 1.33 | none | |
+| model_agreement | adc.model_agree_lsb | model against extracted comparator | 1.027 LSB (missed) | 0.641 | 0.630 | 0.618 | 1 LSB | -0.027 LSB |
+| power | adc.power_uw | extracted comparator, routed logic | 6.84 uW | 5.48 | 13.65 | 10.12 | 25 uW at typical | 18.2 uW |
+| comparator_noise | cmp_noise.noise_mv | extracted | 0.405 mV rms | 0.278 | 0.521 | 0.767 | 1.0 mV rms | 0.233 mV |
+| comparator_offset | sigma of 40 seeds | extracted | 4.17 mV | | | | 5 mV | 0.83 mV |
+| comparator_energy | cmp_energy.energy_fj | extracted | 463.4 fJ (missed) | 326.7 | 825.0 | 489.5 | 300 fJ at typical | -163.4 fJ |
+| preamp_energy (stretch) | cmp_energy.preamp_ratio_pct | extracted | 40.6% | 53.6 | 35.5 | 43.7 | 60% | 6.4 points |
+| testmode_offset | worst of 2 seeds | extracted comparator | 0.760 mV (0.471 and 0.760) | | | | 1.0 mV | 0.240 mV |
+| sndr_slow | sndr.sndr_db, worst of 20 draws | model | | 60.37 dB | | | 55 dB | 5.37 dB |
+| sndr_typical (stretch) | sndr.sndr_db, worst of 20 draws | model | 59.89 dB | | | | 58 dB | 1.89 dB |
+| logic_bench | logic.failures | RTL in Icarus | 0 of 423081 checks | | | | 0 | |
+| logic_reset | logic.unknown_outputs | RTL in Icarus | 0 | | | | 0 | |
+| flow_routing | flow.route_violations | routed sar_ctrl | 0 | | | | 0 | |
+| flow_setup | flow.setup_slack_ns, slow and fast, 5% derate | routed sar_ctrl | 310.08 ns | | | | 0 ns | 310.08 ns |
+| flow_hold | flow.hold_slack_ns, slow and fast, 5% derate | routed sar_ctrl | 0.114 ns | | | | 0 ns | 0.114 ns |
 
-The drawn comparator is 24.6 um x 45.0 um (1108 um2), and extraction adds 146.4 fF of wiring
-(comparator.wiring_fF). That wiring raises the energy from 248.1 fJ on the schematic to 463.2 fJ, so
-comparator_energy is missed and stands in signoff/pending (doc/failures.md). cmp_energy gives no
-figure at slow and fast_low on the extracted comparator, where its hand-over check reads 3.11% and
-3.34% against 3%. The power at typical is 1.10 uW of analog power (0.50 uW from VDD, 0.61 uW from
-VREF, nothing net from VCM) and 2.71 uW of logic power from OpenSTA at the run's activity.
+Two rows are missed and stand in signoff/pending. comparator_energy is 463.4 fJ on the extracted
+comparator against 300 fJ (248.1 fJ on the schematic), after the attempts recorded in
+doc/failures.md. model_agreement is 1.027 LSB at typical, at +1.018 V, where the transistor
+code is 862 and the model's unrounded code 863.03. The transistor code carries up to 0.5 LSB of
+its own rounding, and the model's gain at typical is about 0.14% above the transistors'
+(doc/failures.md). The schematic figures of the comparator, with its estimated wire loads, were
+0.309, 0.213, 0.378 and 0.403 mV of noise and 3.22 mV of offset sigma (commit 5c289fd).
 
-CPU time of that run, one thread a run with eight runs at once, was 1760, 1844, 1779 and 1739 s for
-adc at typical, slow, fast and fast_low. testmode took 1957 and 1815 s for its two seeds in the run on
-f630e4b, whose whole `.ci/run` took 3263 s of wall time, over the 30 minutes CI aims at.
+The power at typical is 1.10 uW of analog power (0.49 uW from VDD, 0.61 uW from VREF, nothing net
+from VCM) and 5.74 uW of logic power from OpenSTA on the routed sar_ctrl at the run's activity, with
+every register's activity from the VCD. The logic misses its 3 uW budget line, and the macro stays
+far inside the 25 uW row. The drawn comparator is 24.6 um x 45.0 um (1108 um2), and extraction adds
+147.4 fF of wiring (comparator.wiring_fF). The routed sar_ctrl has 363 cells in 3558 um2.
+
+### Model
+
+At slow the model's 20 draws give 60.37 dB at worst and 60.43 dB at the median, and at typical
+59.89 and 60.03 dB. Each line of the budget is the error that one effect alone adds to an ideal
+converter, as the model finds it in the worst draw (mV rms, input-referred, differential):
+
+| line | slow | typical | budget at slow |
+|---|---|---|---|
+| quantization | 0.845 | 0.845 | 0.85 |
+| comparator noise | 0.291 | 0.409 | 0.6 |
+| kT/C | 0.028 | 0.036 | 0.02 |
+| capacitor mismatch | 0.053 | 0.019 | 0.1 |
+| sampler tracking | 0.048 | 0.044 | 0.6 |
+| top-plate parasitic against voltage | 0.160 | 0.109 | 0.3 |
+| sum | 0.912 | 0.947 | 1.24 |
+| SNDR from the sum | 60.32 dB | 59.98 dB | 57.6 dB |
+
+With the comparator noise set to its 1.0 mV row at slow (`make sndr`, `signoff sim` on commit
+7bc5d70), the worst of the 20 draws is 57.07 dB and the median 57.22 dB, 2.07 dB above the 55 dB row.
+
+The model's parameters at slow and typical, as adc and sndr print them:
+
+| parameter | slow | typical | run |
+|---|---|---|---|
+| unit capacitor | 23.482 fF | 19.845 fF | charge block run |
+| unit mismatch sigma | 0.145% | 0.149% | kit matching coefficient, edge growth from the charge block run |
+| top-plate parasitic at 0 V, VCM, 1.5 V (P side) | 97.5, 131.2, 122.3 fF | 96.8, 127.3, 121.6 fF | charge block run |
+| comparator offset | 0.498 mV | 0.615 mV | cmp_offset deck |
+| comparator noise | 0.278 mV | 0.405 mV | cmp_noise deck |
+| kT/C a side | 0.016 mV | 0.020 mV | temperature and the plate's capacitance |
+| sampler on-resistance, 0 to 1.5 V | 487 to 692 ohm | 493 to 617 ohm | sampler block run |
+
+The input range that the top-plate parasitic and the dummy unit leave is 98.57% of full scale at
+typical, 98.73% at slow, 98.56% at fast and 98.54% at fast_low (adc.input_range_pct), so codes
+clip at about ±1.478 V differential instead of ±1.5 V.
+
+### Faults
+
+| fault | patch | turns from pass to fail |
+|---|---|---|
+| cdac_missing_unit | tests/faults/cdac_missing_unit.patch: the 32-unit element generated with 31 units | sndr_slow |
+| sampler_small_boost | tests/faults/sampler_small_boost.patch: the bootstrap capacitor drawn 8 um on a side, not 18 um | sndr_slow |
+| logic_step_index | tests/faults/logic_step_index.patch: the binary steps indexed from 10 - cycle | logic_bench |
+| layout_crossed_gate | tests/faults/layout_crossed_gate.patch: one half of the NMOS cross-quad with its gates on inn | lvs (signoff/comparator.toml) |
+
+### CPU time
+
+One thread a run, with up to eight runs at once, in the CI run on 7bc5d70:
+
+| bench | typical | slow | fast | fast_low |
+|---|---|---|---|---|
+| adc (transient) | 1634 s | 1675 | 1646 | 1701 |
+| adc (block runs for the model) | 164 s | 160 | 168 | 168 |
+| sndr (block runs and model) | 226 s | 218 | | |
+| testmode, two seeds | 1438 and 1463 s | | | |
+| logic | 11.5 s | | | |
+| flow | 224 s | | | |
+
+The whole `.ci/run` took 3126 s of wall time, over the 30 minutes that CI aims at, because testmode
+starts only after the four adc runs.
 
 The block benches are not run by `signoff run`. Their figures are from `make crossings` on commit
 86be220, which doc/crossings.md holds in full with the crossings of the ranges outside the locked
-corners and three mismatch draws of adc.
+corners and three mismatch draws of adc. cmp_delay is from `signoff sim` on commit 7bc5d70, since it
+now times the decisions about the comparator's own trip point (doc/failures.md).
 
 | block bench | figure | typical | slow | fast | fast_low | budget |
 |---|---|---|---|---|---|---|
@@ -69,12 +135,10 @@ corners and three mismatch draws of adc.
 | sampler_hold | droop over a frame, inputs swapped | 0.0018 LSB | 0.0010 | 0.0128 | 0.0120 | 0.1 LSB |
 | dacdrv_settle | 64-unit segment error after 300 ns | 1e-11 LSB | 2e-11 | 1e-9 | 0.017 | 0.25 LSB |
 | dacdrv_settle | break-before-make gap | 0.19 ns | 0.33 | 0.13 | 0.17 | above zero |
-| cmp_delay | decision at 0.1 mV, extracted | no figure | no figure | no figure | no figure | 200 ns |
-| cmp_delay | decision at 0.1 mV, schematic | 36.8 ns | 78.3 | 25.1 | 44.4 | 200 ns |
+| cmp_delay | decision at 0.1 mV from the trip point, extracted | 55.3 ns | 119.3 | 36.9 | 66.1 | 200 ns |
 
-cmp_delay decides +0.1 mV wrong on the extracted comparator at every corner, because the drawn
-comparator has a systematic offset of 0.32 to 0.50 mV. The schematic row is from `signoff sim` on
-commit 5c289fd.
+At the crossings cmp_delay gives 44.8 ns (ss, -40 C, 1.98 V), 47.5 ns (ff, 85 C, 1.8 V), 119.3 ns
+(ss with passives low) and 36.9 ns (ff with passives high).
 
 ## Pins
 
@@ -102,7 +166,8 @@ The code is 512 + floor((VINP - VINN)/LSB) with LSB = 2 VREF/1024 = 2.93 mV, cli
 | dacdrv | circuits/dacdrv.spice | three-level switch to VREF, VSS or VCM, break-before-make |
 | comparator | circuits/comparator.spice, layout/comparator.py | bi-directional preamp, OR detector and phase latch, regenerative latch, output SR latch; drawn with klayout.db, both input pairs as cross-quads with dummies |
 | sar_analog | circuits/sar_analog.spice | the analog top, with the comparator as its first instance |
-| sar_ctrl | rtl/sar_ctrl.sv | 12-cycle frame, thermometer decoding of the three MSB steps, test mode |
+| sar_ctrl | rtl/sar_ctrl.sv, flow/ | 12-cycle frame, thermometer decoding of the three MSB steps, test mode; taken through the kit's stock OpenROAD flow on sky130hd by flow/run.sh |
+| model | donut_sar/model.py | charge-redistribution model of both arrays, the switching sequence of sar_ctrl and the comparator, with its parameters from block runs at the corner |
 
 The bootstrapped NMOS carries the signal. Its gate sits 0.86 to 0.9 VDD above the input at every
 level, so its on-resistance stays under 800 ohm from 0 to 1.5 V at every corner and its channel
@@ -123,42 +188,95 @@ LVS and extraction and holds the noise row on the drawn cell alone.
 
 The plot is made by scripts/plot_layout.py from build/gds/comparator.gds (`make plot`).
 
+## Model
+
+donut_sar/model.py follows the charge on each top plate. At the sampling instant a plate holds
+Q = sum C_i (V_s - VCM) + Q_par(V_s), and after every DAC step the plate settles where
+sum C_i (V - V_b,i) + Q_par(V) = Q, solved by Newton's method for all samples at once. C_i are the
+elements of the cdac subcircuit in the bench's netlist, each built from units of the corner's value,
+and a draw gives every unit its own error from the kit's MIM matching coefficient. Q_par is the rest
+of the plate, the comparator's input pair, the sampler's junctions and the wiring. The comparator
+decides on the plates' difference against its offset, with its noise added at each decision, and the
+elements move as sar_ctrl moves them. The sampled voltage lags the input by the sampler's
+on-resistance at the input's level times the plate's capacitance, and carries kT/C noise.
+
+Every parameter comes from block runs at the bench's own corner, which benches/block_runs.py makes
+through the corner's models and the bench's netlist, so no figure is carried across corners:
+
+| parameter | block run |
+|---|---|
+| top plate's charge against voltage, both plates | both plates forced in a slow ramp up and down, mirrored about VCM, in the whole macro with the samplers open, the comparator in reset and every element on VCM |
+| unit capacitor and edge growth | one 3 um and one 6 um cap_mim_m3_1 on the same ramp |
+| comparator offset | benches/cmp_offset.sp on the bench's comparator |
+| comparator noise | benches/cmp_noise.sp and donut_sar/noise.py |
+| sampler on-resistance against input | one sampler with 1 mV across it, a fresh sample at 16 levels from 0 to 1.5 V |
+
+adc and sndr print each parameter with the corner and run it came from. adc compares the model's
+unrounded code with the transistor code at each of its eight levels. The unrounded code is the
+integer code less its last bit, plus one half, plus the residue before the last decision over one
+unit's differential step, so it rounds to the code. The model leaves out the sampler's injection,
+the DAC's settling and the charge that the comparator's decisions move on the floating plates.
+
+## Logic and flow
+
+tests/sar_ctrl_tb.sv converts every code from 0 to 1023 and random inputs through a model of the two
+arrays built from charge conservation on the up and dn wires, and checks every code, every test-mode
+decision with DTEST at 0, 512, 1023 and random codes and with TM and DTEST changed mid-frame, the
+frame's timing, and reset asserted in each half of each of the 12 cycles. tests/sar_ctrl_reset_tb.sv
+starts from Icarus's unknown state and counts output bits that are X or Z after reset. flow/run.sh
+takes sar_ctrl through the kit's stock OpenROAD flow on sky130hd at 960 kHz with the slow and fast
+corners, then extracts the routed block with the kit's max and min RC rules. The clock tree is built
+from clkbuf_2 without dummy loads, since the stock tree of clkbuf_16 drew 2.4 uW at 960 kHz. adc takes
+its logic power from OpenSTA on that routed netlist, with every register's activity read from the
+run's VCD by instance name.
+
 ## Using it
 
 The project needs ngspice 45 with its shared library and the Icarus bridge of d_cosim, Icarus
-Verilog, Yosys with read_slang, OpenSTA, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off
-command that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is
-signed off. Python packages are installed by the make targets from requirements.txt.
+Verilog, Yosys with read_slang, OpenSTA, OpenROAD with the OpenROAD-flow-scripts in $FLOW_HOME, the
+sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command that judges every row of the
+specification. Only a run whose last line is SIGNOFF PASS is signed off. Python packages are
+installed by the make targets from requirements.txt.
 
 ```
-make sim            # adc bench at typical: eight conversions, whole macro on transistors
-make test           # unit tests of the measurements, the tester and the ngspice driver
+make build          # cdac netlist, logic image, routed sar_ctrl (build/flow) and the drawn comparator
+make sim            # adc bench at typical: eight conversions, whole macro on transistors, and the model
+make test           # unit tests of the measurements, the model, the tester and the bench parsers
 make layout         # build/gds/comparator.gds from layout/comparator.py
 make corners        # adc, comparator and block benches at typical, slow, fast and fast_low
 make mc             # comparator offset over 40 seeds, test-mode read-out over two seeds, adc over three draws
 make crossings      # block benches at the four corners and four crossings, then doc/crossings.md
 make tester SEED=3  # test-mode offset read-out of the macro, two mismatch draws from seed 3
-make plot           # doc/preamp_nodes.png and doc/comparator_layout.png
+make model          # the model's unit tests
+make sndr           # sndr at slow and typical, then at slow with the comparator noise at 1.0 mV
+make logic          # self-checking testbench and reset test of sar_ctrl in Icarus
+make flow           # sar_ctrl through the stock OpenROAD flow into build/flow
 make signoff        # signoff run on signoff/donut_sar.toml
+make datasheet      # doc/datasheet.md and its plots from a sign-off run (RUN=build/signoff/donut_sar)
+make plot           # doc/preamp_nodes.png and doc/comparator_layout.png
 ```
 
-`make model`, `make sndr` and `make datasheet` exit with an error, since those parts are not built
-yet. `make sim` prints every figure of adc but exits non-zero while its model_agreement row has no
-figure (signoff/pending). `make crossings` reads the adc runs of `make mc`, so it runs after it, and
-it takes its crossings from benches/ranges.toml, which holds corners outside the locked ones. CI
-(.ci/run) installs its packages, builds the logic and the layout, runs `make test` and then
-`signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make crossings` reads the adc runs of `make mc`, so it runs after it, and it takes its crossings
+from benches/ranges.toml, which holds corners outside the locked ones. CI (.ci/run) installs its
+packages, builds the cdac netlist, the logic, the routed controller and the layout, runs `make test`
+and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+
+The folder benches/ holds every bench, the plain decks and the command benches alike, and
+donut_sar/ holds the product code: the tester, the model, the measurements and the ngspice driver.
 
 ## Benches
 
 | bench | kind | prints |
 |---|---|---|
-| adc | command (benches/adc.py): sar_analog on transistors, sar_ctrl in Icarus through d_cosim, eight DC levels from -95% to +95% of full scale | inl_lsb, gain_error_pct, power_uw and its parts, cpu_s |
+| adc | command (benches/adc.py): sar_analog on transistors, sar_ctrl in Icarus through d_cosim, eight DC levels from -95% to +95% of full scale, then block runs at the corner and the model with noise off on the same levels | inl_lsb, gain_error_pct, power_uw and its parts (the logic from OpenSTA on the routed sar_ctrl), model_agree_lsb and each level's model_diff, input_range_pct, cpu_s |
+| sndr | command (benches/sndr.py): block runs at the corner (top-plate charge against voltage, unit capacitor, comparator offset and noise, sampler on-resistance against input), then the model over 20 capacitor draws on a -1 dBFS sine of 2039 cycles in 4096 samples | sndr_db (worst draw), sndr_median_db, the budget lines and their sum, cpu_s |
+| logic | command (benches/logic.py): tests/sar_ctrl_tb.sv and tests/sar_ctrl_reset_tb.sv in Icarus | failures, unknown_outputs, checks |
+| flow | command (benches/flow.py): flow/run.sh, then OpenSTA on the routed netlist at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns, cells, area |
 | cmp_noise | deck with donut_sar/noise.py: .noise at each preamp phase's bias, windows from a transient | noise_mv, gain split |
 | cmp_offset | deck: bisection of the trip point with alterparam in one run, one seed a run | offset_mv |
 | cmp_energy | deck: decisions at ±1 mV, 0 V, ±0.5 V and ±1.4 V in both modes | energy_fj (worst decision), preamp_ratio_pct |
 | testmode | command (benches/testmode.py): comparator alone, then the tester on the macro in test mode at DTEST = 512, same seed | offset_error_mv, the threshold shift of one comparator device from both runs |
-| cmp_delay, cmp_wave | decks: decision delay at ±0.1 mV, preamp waveforms | |
+| cmp_delay, cmp_wave | decks: decision delay at 0.1 mV either side of the comparator's own trip point, preamp waveforms | trip_mv, delay_ns |
 | sampler_ron | deck: on-resistance from fresh samples at 16 levels, injection at ±95%, gate stress over a track and hold cycle from 0.04 V to 1.46 V and back | ron_max_ohm, ron_even_spread_ohm, injection_lsb, stress_v, stress_margin_v |
 | sampler_hold, dacdrv_settle | decks: hold droop with the inputs swapped, driver settling and break-before-make | droop_lsb, settle_lsb, bbm_ns |
 
@@ -189,20 +307,19 @@ steers one ngspice run frame by frame through ngspice's shared library.
 
 ## Status
 
-The whole macro converts on transistors with the extracted comparator at all four corners, fast_low
-included, and the drawn comparator passes DRC, LVS and its noise row (SIGNOFF PASS on
-signoff/comparator.toml). The sign-off run of signoff/donut_sar.toml ends in SIGNOFF OPEN at best,
-so the macro is not signed off. What is not met or not built yet is listed in signoff/pending,
-which CI prints:
+Every part of the specification is built: the whole macro converts on transistors with the extracted
+comparator at all four corners, the model gives the SNDR and is compared with the transistors at
+every corner, the logic has its self-checking testbench, reset test and routed flow, and each of the
+four planted faults turns its item from pass to fail. The drawn comparator passes DRC, LVS and its
+noise row (SIGNOFF PASS on signoff/comparator.toml). The sign-off run of signoff/donut_sar.toml ends
+in SIGNOFF OPEN, so the macro is not signed off. signoff/pending, which CI prints, holds the two
+missed rows:
 
-- comparator_energy on the extracted comparator, 463.2 fJ against 300 fJ, after the recorded
-  attempts in doc/failures.md
-- the decision at 0.1 mV of cmp_delay and the hand-over check of cmp_energy at slow and fast_low on
-  the extracted comparator
-- the model, the sndr bench and the model_agreement figure
-- the logic bench, the reset test and the OpenROAD flow of sar_ctrl
-- the datasheet and the three planted faults that are not built yet (cdac, sampler and logic)
+- comparator_energy, 463.4 fJ on the extracted comparator against 300 fJ, out of reach of the
+  layout style after the three recorded attempts in doc/failures.md;
+- model_agreement, 1.027 LSB at typical against 1 LSB, with the checks made so far in
+  doc/failures.md.
 
-The layout fault (tests/faults/layout_crossed_gate.patch) is built and turns LVS from pass to fail.
-Design failures met so far, with their causes and fixes, are in doc/failures.md, and the review of
-the plan is in doc/design_review.rst.
+Design failures met so far, with their causes and fixes, are in doc/failures.md, the review of the
+plan is in doc/design_review.rst, and doc/datasheet.md is written by `make datasheet` from the
+sign-off run named in it.

@@ -215,15 +215,15 @@ and 8.6 fF with the same neighbours within 0.15 fF, and every decision of cmp_en
 
 cmp_delay decided at ±0.1 mV about zero. On the schematic it was right at every corner, but on the
 extracted comparator the +0.1 mV decisions came out 0 at every corner. cmp_offset with no mismatch
-gives a systematic offset of 0.59 to 0.89 mV on the drawn comparator, because the free logic around
+gave a systematic offset of 0.59 to 0.89 mV on the drawn comparator, because the free logic around
 the preamp and latch nodes is not mirrored (the ns, clk and vss columns lie on one side), so xp and xn
 carry 8.31 and 8.55 fF and lp and ln 6.59 and 6.26 fF. Extra met2 on the lighter column was tried and
 dropped, since the added length ran beside the other node and made the difference worse. The offset
 is far inside the 5 mV row, and any real comparator has an offset of millivolts, so a decision at
 0.1 mV about zero says nothing about its speed. cmp_delay now finds the comparator's own trip point
-first, by bisection to 10 uV, and times the decisions at 0.1 mV either side of it. The extracted
-comparator then decides in 55.5, 119.7, 37.1 and 66.4 ns at typical, slow, fast and fast_low (trip
-points 0.69, 0.59, 0.68 and 0.89 mV), inside the 200 ns budget.
+first, by bisection to 10 uV, and times the decisions at 0.1 mV either side of it. On commit
+7bc5d70 the extracted comparator decides in 55.3, 119.3, 36.9 and 66.1 ns at typical, slow, fast and
+fast_low (trip points 0.59, 0.49, 0.61 and 0.80 mV), inside the 200 ns budget.
 
 ## Late preamp charge on the drawn comparator
 
@@ -305,4 +305,7 @@ Three checks were run to find the cause, none of which is yet a fix:
   capacitance about VCM changed by under 2 fF, so no slow node of the comparator explains the
   static part. A sweep with the comparator clocked, read once a cycle in reset, scattered by tens of
   fF and was not used.
-The row stays in signoff/pending with its best figure, 1.062 LSB at typical.
+With the precharge row of the comparator redrawn, the CI run of commit 7bc5d70 gave 1.027 LSB at
+typical (again at +1.018 V) and 0.641, 0.630 and 0.618 LSB at the other corners. The row stays in
+signoff/pending with that figure. It has one recorded attempt at a fix, the model as built, so it is
+not yet shown out of reach.

@@ -79,8 +79,49 @@ def test_unannotated_nets_fail():
 
 # ACTIVITY FOR THE POWER RUN
 
-def test_vcd_activity_of_one_scope():
-    counts, span = vcd_activity(CASES / "flow_activity.vcd")
+# A hand-written dump: two signals inside the scope, one outside it, and a parameter.
+ACTIVITY_DUMP = """\
+$timescale
+	1ns
+$end
+$scope module sar_ctrl_cosim $end
+$scope module control $end
+$var wire 1 ! clk $end
+$var reg 2 " cycle [1:0] $end
+$var parameter 4 # LAST_CYCLE $end
+$upscope $end
+$var wire 1 $ other $end
+$upscope $end
+$enddefinitions $end
+$comment A parameter ahead of the first time stamp. $end
+$dumpall
+b1011 #
+$end
+#0
+$dumpvars
+0!
+bx "
+1$
+$end
+#10
+1!
+b0 "
+#20
+0!
+b1 "
+#30
+1!
+b10 "
+#40
+0!
+b11 "
+"""
+
+
+def test_vcd_activity_of_one_scope(tmp_path):
+    dump = tmp_path / "activity.vcd"
+    dump.write_text(ACTIVITY_DUMP)
+    counts, span = vcd_activity(dump)
     assert span == 40
     assert counts[("clk", None)] == (4, 20)
     assert counts[("cycle", 0)] == (3, 10)  # unknown until 10 ns, then 0 1 0 1

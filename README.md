@@ -113,7 +113,7 @@ One thread a run, with up to eight runs at once, in the CI run on 7bc5d70:
 |---|---|---|---|---|
 | adc (transient) | 1634 s | 1675 | 1646 | 1701 |
 | adc (block runs for the model) | 164 s | 160 | 168 | 168 |
-| sndr (block runs and model) | 226 s | 218 | | |
+| sndr (block runs; the model itself takes about a second) | 226 s | 218 | | |
 | testmode, two seeds | 1438 and 1463 s | | | |
 | logic | 11.5 s | | | |
 | flow | 224 s | | | |

@@ -52,11 +52,11 @@ CLR rdy vss 6f
 alterparam vin=-0.2m
 reset
 tran 0.05n 1.9u
-wrdata noise_tran_neg.txt v(clk) v(xdut.phase) v(xdut.xp) v(xdut.xn) v(rdy)
+wrdata noise_tran_neg.txt v(clk) v(xdut.phase) v(xdut.xp) v(xdut.xn) v(xdut.lp) v(xdut.ln)
 alterparam vin=0.2m
 reset
 tran 0.05n 1.9u
-wrdata noise_tran_pos.txt v(clk) v(xdut.phase) v(xdut.xp) v(xdut.xn) v(rdy)
+wrdata noise_tran_pos.txt v(clk) v(xdut.phase) v(xdut.xp) v(xdut.xn) v(xdut.lp) v(xdut.ln)
 let half = v(vdd)[0] / 2
 let t0 = 1.3u
 let clock_rise = -1
@@ -64,9 +64,11 @@ let handover = -1
 let ready = -1
 meas tran clock_rise when v(clk)=$&half rise=1 from=$&t0
 meas tran handover when v(xdut.phase)=$&half rise=1 from=$&t0
-meas tran ready when v(rdy)=$&half rise=1 from=$&t0
+* The first latch node to cross VDD/2 ends the NMOS phase. The output stages cannot move it.
+let latch_top = (v(xdut.lp) + v(xdut.ln)) / 2 + abs(v(xdut.lp) - v(xdut.ln)) / 2
+meas tran ready when latch_top=$&half rise=1 from=$&t0
 if (clock_rise < t0) | (handover < clock_rise) | (ready < handover)
-  echo "error: the decision has no clock rise, hand-over or rdy edge in order"
+  echo "error: the decision has no clock rise, hand-over or latch edge in order"
 end
 let common = (v(xdut.xp) + v(xdut.xn)) / 2
 meas tran pmos_level avg common from=$&clock_rise to=$&handover

@@ -9,7 +9,7 @@ from donut_sar.waves import edges, read_waves
 
 TRANSIENTS = ("noise_tran_pos.txt", "noise_tran_neg.txt")
 SPECTRA = {"pmos": "noise_pmos.txt", "nmos": "noise_nmos.txt"}
-TRANSIENT_NAMES = ["v(clk)", "v(xdut.phase)", "v(xdut.xp)", "v(xdut.xn)", "v(rdy)"]
+TRANSIENT_NAMES = ["v(clk)", "v(xdut.phase)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.lp)", "v(xdut.ln)"]
 WARM_UP = 1.3e-6  # the deck's first decision only settles the preamp
 
 
@@ -69,9 +69,11 @@ def decision(waves, threshold, after=0.0, polarity=-1):
     """Edges and preamp split of the first decision after the given time.
 
     The PMOS phase runs from the clock rise to the phase-latch edge, and the NMOS phase from there
-    to the largest split of the input's polarity before rdy rises. The latch's kickback then
-    drives the preamp nodes the other way, so the search ignores the opposite sign. A positive
-    input (inp above inn) takes xp below xn, which is polarity -1.
+    to the largest split of the input's polarity before the first latch node crosses the
+    threshold. The window ends inside the regenerative latch, so the load on the outputs cannot
+    move it. The latch's kickback then drives the preamp nodes the other way, so the search
+    ignores the opposite sign. A positive input (inp above inn) takes xp below xn, which is
+    polarity -1.
     """
     time = waves["time"]
     clock = [t for t in edges(time, waves["v(clk)"], threshold) if t > after]
@@ -79,9 +81,10 @@ def decision(waves, threshold, after=0.0, polarity=-1):
         raise RuntimeError("no clock rise in the window")
     start = clock[0]
     handover = [t for t in edges(time, waves["v(xdut.phase)"], threshold) if t > start]
-    ready = [t for t in edges(time, waves["v(rdy)"], threshold) if t > start]
+    latch_top = np.maximum(waves["v(xdut.lp)"], waves["v(xdut.ln)"])
+    ready = [t for t in edges(time, latch_top, threshold) if t > start]
     if not handover or not ready:
-        raise RuntimeError("no phase-latch edge or no decision after the clock rise")
+        raise RuntimeError("no phase-latch edge or no latch decision after the clock rise")
     handover, ready = handover[0], ready[0]
     if ready <= handover:
         raise RuntimeError("the decision came before the hand-over")

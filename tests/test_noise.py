@@ -25,7 +25,8 @@ def run(polarity=-1, handover=140e-9, ready=170e-9, skew=0.0):
     time = np.linspace(0, 300e-9, 3001)
     clock = np.where(time >= 100e-9, VDD, 0.0)
     phase = np.where(time >= handover, VDD, 0.0)
-    rdy = np.where(time >= ready, VDD, 0.0)
+    winner = np.where(time >= ready, VDD, 0.0)
+    loser = np.where(time >= ready, 0.3, 0.0)
     latch = handover + 20e-9
     split = np.interp(time, [0, 100e-9, handover, latch, ready, 300e-9],
                       [0, 0, 2e-3, 5e-3, -30e-3, -30e-3])
@@ -33,7 +34,7 @@ def run(polarity=-1, handover=140e-9, ready=170e-9, skew=0.0):
     common = np.full_like(time, 0.5)
     xp = common + (polarity * split + offset) / 2
     xn = common - (polarity * split + offset) / 2
-    return time, [clock, phase, xp, xn, rdy]
+    return time, [clock, phase, xp, xn, winner, loser]
 
 
 def waves_of(time, columns):
@@ -144,6 +145,20 @@ def test_gain_split_with_the_runs_swapped_fails():
 
 def test_decision_before_the_hand_over_fails():
     time, columns = run(-1, handover=170e-9, ready=140e-9)
+    with pytest.raises(RuntimeError):
+        decision(waves_of(time, columns), VDD / 2)
+
+
+def test_window_ends_at_either_latch_node():
+    time, columns = run(-1)
+    columns[4], columns[5] = columns[5], columns[4]
+    result = decision(waves_of(time, columns), VDD / 2)
+    assert result["nmos_time"] == pytest.approx(20e-9, abs=0.2e-9)
+
+
+def test_latch_that_never_decides_fails():
+    time, columns = run(-1)
+    columns[4] = np.full_like(time, 0.3)
     with pytest.raises(RuntimeError):
         decision(waves_of(time, columns), VDD / 2)
 

@@ -91,7 +91,7 @@ def top_plate_charge(corner, folder):
         f".include {ROOT / 'circuits' / 'sar_analog.spice'}",
         "",
         "* MACRO AT REST",
-        f"XMAC vcm vcm vref vcm vdd 0 smp cclk q rdy {grounded} sar_analog",
+        f"XMAC vcm vcm vref vcm vdd 0 smp cclk q {grounded} sar_analog",
         "Vsup vdd 0 {vdd}",
         "Vref vref 0 {vref}",
         "Vcm vcm 0 {vcm}",

@@ -1,6 +1,6 @@
 comparator decision delay at 0.1 mV beyond its trip point
 
-XDUT inp inn clk oneway q rdy vddp vdd vss comparator
+XDUT inp inn clk oneway q vddp vdd vss comparator
 
 * SUPPLIES
 VSS vss 0 0
@@ -32,13 +32,11 @@ RCK cks clk 50
 VOW oneway 0 0
 
 * LOADS
-* q runs about 40 um to the controller (4 fF) into a flip-flop input (2 fF). rdy is read only by
-* the benches and carries the same load.
+* q runs about 40 um to the controller (4 fF) into a flip-flop input (2 fF).
 CLQ q vss 6f
-CLR rdy vss 6f
 
 .option method=gear
-.save v(vdd) v(clk) v(q) v(rdy)
+.save v(vdd) v(clk) v(q)
 
 .control
 * TRIP POINT
@@ -96,11 +94,12 @@ let k = 1
 while k < 4
   let t0 = start + k * period - 10n
 
-  * A failed measure keeps its old value, so both start before the window.
+  * A failed measure keeps its old value, so both start before the window. The input changes sign
+  * in every cycle, so q toggles, and its crossing times the decision with the output latch.
   let clock_edge = -1
   let ready_edge = -1
   meas tran clock_edge when v(clk)=$&half rise=1 from=$&t0
-  meas tran ready_edge when v(rdy)=$&half rise=1 from=$&t0
+  meas tran ready_edge when v(q)=$&half cross=1 from=$&t0
   if (clock_edge < t0) | (ready_edge < clock_edge)
     echo "error: no clock edge or no decision in cycle $&k"
     let errors = errors + 1

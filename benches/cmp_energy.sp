@@ -1,6 +1,6 @@
 comparator energy per decision, both modes
 
-XDUT inp inn clk oneway q rdy vddp vdd vss comparator
+XDUT inp inn clk oneway q vddp vdd vss comparator
 
 * SUPPLIES
 * VDDP is an ammeter on the preamp supply. The energy is taken from the VDD pin, which feeds
@@ -38,13 +38,11 @@ ROW ows oneway 50
 
 
 * LOADS
-* q runs about 40 um to the controller (4 fF) into a flip-flop input (2 fF). rdy is read only by
-* the benches and carries the same load.
+* q runs about 40 um to the controller (4 fF) into a flip-flop input (2 fF).
 CLQ q vss 6f
-CLR rdy vss 6f
 
 .option method=gear
-.save v(clk) v(vdd) i(vdd) i(vddp) v(xdut.phase) v(rdy) v(q)
+.save v(clk) v(vdd) i(vdd) i(vddp) v(xdut.phase) v(q)
 
 .control
 * Results are kept in variables, since every transient opens a plot of its own.

@@ -1,6 +1,6 @@
 comparator input-referred noise, estimated per preamp phase
 
-XDUT inp inn clk oneway q rdy vddp vdd vss comparator
+XDUT inp inn clk oneway q vddp vdd vss comparator
 
 * SUPPLIES
 VSS vss 0 0
@@ -38,10 +38,8 @@ VBIAS nbias 0 {vbias}
 .nodeset v(xdut.phase)=0
 
 * LOADS
-* q runs about 40 um to the controller (4 fF) into a flip-flop input (2 fF). rdy is read only by
-* the benches and carries the same load.
+* q runs about 40 um to the controller (4 fF) into a flip-flop input (2 fF).
 CLQ q vss 6f
-CLR rdy vss 6f
 
 .option method=gear
 

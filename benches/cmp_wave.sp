@@ -1,6 +1,6 @@
 comparator preamp nodes through both phases
 
-XDUT inp inn clk oneway q rdy vddp vdd vss comparator
+XDUT inp inn clk oneway q vddp vdd vss comparator
 
 * SUPPLIES
 VSS vss 0 0
@@ -26,17 +26,15 @@ RCK cks clk 50
 VOW oneway 0 0
 
 * LOADS
-* q runs about 40 um to the controller (4 fF) into a flip-flop input (2 fF). rdy is read only by
-* the benches and carries the same load.
+* q runs about 40 um to the controller (4 fF) into a flip-flop input (2 fF).
 CLQ q vss 6f
-CLR rdy vss 6f
 
 .option method=gear
-.save v(vdd) v(clk) v(xdut.xp) v(xdut.xn) v(xdut.phase) v(rdy)
+.save v(vdd) v(clk) v(xdut.xp) v(xdut.xn) v(xdut.phase) v(xdut.lp) v(xdut.ln)
 
 .control
 tran 0.05n 1.5u
-wrdata preamp.txt v(clk) v(xdut.xp) v(xdut.xn) v(xdut.phase) v(rdy)
+wrdata preamp.txt v(clk) v(xdut.xp) v(xdut.xn) v(xdut.phase) v(xdut.lp) v(xdut.ln)
 let half = v(vdd)[0] / 2
 
 * A failed measure keeps its old value, so each starts at -1.
@@ -45,14 +43,15 @@ let handover = -1
 let ready = -1
 meas tran clock_edge when v(clk)=$&half rise=2
 meas tran handover when v(xdut.phase)=$&half rise=2
-meas tran ready when v(rdy)=$&half rise=2
+let latch_top = (v(xdut.lp) + v(xdut.ln)) / 2 + abs(v(xdut.lp) - v(xdut.ln)) / 2
+meas tran ready when latch_top=$&half rise=2
 if (clock_edge > 0) & (handover > clock_edge) & (ready > handover)
   let pmos_phase_ns = (handover - clock_edge) * 1e9
   let decision_ns = (ready - clock_edge) * 1e9
   echo "pmos_phase_ns = $&pmos_phase_ns"
   echo "decision_ns = $&decision_ns"
 else
-  echo "error: the second decision has no clock edge, hand-over or rdy edge in order"
+  echo "error: the second decision has no clock edge, hand-over or latch edge in order"
 end
 .endc
 .end

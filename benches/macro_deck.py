@@ -109,7 +109,7 @@ def deck_text(corner, stimulus, image):
         "",
         "* MACRO",
         "* First instance with devices, so the comparator draws the same mismatch as alone.",
-        "XMAC vinp vinn vref vcm vdd 0 smp cclk q rdy "
+        "XMAC vinp vinn vref vcm vdd 0 smp cclk q "
         + " ".join(f"up{k}" for k in range(13)) + " "
         + " ".join(f"dn{k}" for k in range(13)) + " sar_analog",
         "",

@@ -59,7 +59,7 @@ def comparator_deck(corner):
         f".include {corner.netlist}",
         "",
         "* First instance with devices, so it draws the same mismatch as in the macro.",
-        "XCMP inp inn clk 0 q rdy vdd vdd 0 comparator",
+        "XCMP inp inn clk 0 q vdd vdd 0 comparator",
         "",
         f"Vsup vdd_src 0 {corner.vdd}",
         "Rsup vdd_src vdd 1",

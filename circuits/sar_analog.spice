@@ -1,10 +1,10 @@
-.subckt sar_analog vinp vinn vref vcm vdd vss smp cclk q rdy
+.subckt sar_analog vinp vinn vref vcm vdd vss smp cclk q
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12
 
 * COMPARATOR
 * It stays the first instance, so a deck with the comparator alone draws the same mismatch.
-XCMP top_p top_n cclk vss q rdy vdd vdd vss comparator
+XCMP top_p top_n cclk vss q vdd vdd vss comparator
 
 * SAMPLERS
 XSP vinp top_p smp vdd vss sampler

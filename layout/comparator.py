@@ -71,15 +71,11 @@ SIZES = {
     "XSR6": ("pfet_01v8", 0.42, 0.15, 1),
     "XSR7": ("nfet_01v8", 0.42, 0.15, 1),
     "XSR8": ("nfet_01v8", 0.42, 0.15, 1),
-    "XRD1": ("pfet_01v8", 0.42, 0.15, 1),
-    "XRD2": ("pfet_01v8", 0.42, 0.15, 1),
-    "XRD3": ("nfet_01v8", 0.42, 0.15, 1),
-    "XRD4": ("nfet_01v8", 0.42, 0.15, 1),
     "dummy_p": ("pfet_01v8_lvt", 1.0, 2.0, 1),
     "dummy_n": ("nfet_01v8", 0.75, 1.0, 1),
 }
 
-PORTS = ["inp", "inn", "clk", "oneway", "q", "rdy", "vddp", "vdd", "vss"]
+PORTS = ["inp", "inn", "clk", "oneway", "q", "vddp", "vdd", "vss"]
 
 # Nets wired as mirror images of each other
 PAIRS = [("xp", "xn"), ("lp", "ln"), ("inp", "inn"), ("lpb", "lnb")]
@@ -157,13 +153,11 @@ def rows():
             ["vdd", ("XLT", "vss"), "ls", ("XLS", "phaseb"), "lt"],
             ["q", ("XSR1", "lpb"), "vdd", ("XSR2", "qb"), "q"],
             ["vdd", ("XOB3", "vss"), "obp1", ("XOB1", "lp"), "lpb"],
-            ["rdy", ("XRD1", "lpb"), "vdd", ("XRD2", "lnb"), "rdy"],
             ["lnb", ("XOB5", "ln"), "obn1", ("XOB7", "vss"), "vdd"],
             ["qb", ("XSR5", "lnb"), "vdd", ("XSR6", "q"), "qb"],
             ["onewayb", ("XOI1", "oneway"), "vdd"],
         ))], axis=(0, 2, 4)),
         Row([Segment("n", "vss", stacks(
-            ["rdy", ("XRD3", "lpb"), "rd1", ("XRD4", "lnb"), "vss"],
             ["vss", ("XOB4", "vdd"), "obp2", ("XOB2", "lp"), "lpb"],
             ["q", ("XSR3", "lpb"), "sr1", ("XSR4", "qb"), "vss", ("XSR8", "q"), "sr2", ("XSR7", "lnb"), "qb"],
             ["lnb", ("XOB6", "ln"), "obn2", ("XOB8", "vdd"), "vss"],

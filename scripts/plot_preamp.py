@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-NAMES = ["clk", "xp", "xn", "phase", "rdy"]
+NAMES = ["clk", "xp", "xn", "phase", "lp", "ln"]
 BEFORE = 10e-9
 AFTER = 120e-9
 
@@ -46,7 +46,8 @@ def main():
     nodes.plot(time_ns, waves["phase"][window], color="0.4", linestyle="--", label="phase latch")
     nodes.plot(time_ns, waves["xp"][window], label="xp")
     nodes.plot(time_ns, waves["xn"][window], label="xn")
-    nodes.plot(time_ns, waves["rdy"][window], color="0.2", linewidth=0.8, label="rdy")
+    nodes.plot(time_ns, waves["lp"][window], color="0.2", linewidth=0.8, label="lp")
+    nodes.plot(time_ns, waves["ln"][window], color="0.2", linewidth=0.8, linestyle="-.", label="ln")
     nodes.set_ylabel("V")
     nodes.legend(loc="upper right", fontsize=7, ncol=2)
     nodes.set_title("Preamp nodes, +1 mV input, typical corner, schematic (cmp_wave)", fontsize=9)

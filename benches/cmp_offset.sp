@@ -43,13 +43,13 @@ set failures = 0
 * ENDS OF THE RANGE
 alterparam vin = $low
 reset
-tran 0.1n 1.85u
+tran 0.25n 1.85u
 meas tran qlevel find v(q) at=$sample
 let bit = qlevel gt (v(vdd)[0] / 2)
 set low_bit = "$&bit"
 alterparam vin = $high
 reset
-tran 0.1n 1.85u
+tran 0.25n 1.85u
 meas tran qlevel find v(q) at=$sample
 let bit = qlevel gt (v(vdd)[0] / 2)
 set high_bit = "$&bit"
@@ -66,7 +66,7 @@ while (width > $step) & ($failures = 0)
   set vin = "$&middle"
   alterparam vin = $vin
   reset
-  tran 0.1n 1.85u
+  tran 0.25n 1.85u
   meas tran qlevel find v(q) at=$sample
   if qlevel gt (v(vdd)[0] / 2)
     set high = $vin

@@ -250,6 +250,22 @@ def run_commit(run, report):
     return head[:12], where
 
 
+def project_folder(folder):
+    """A run folder named relative to the clone that holds it, never by an absolute path."""
+    folder = Path(folder).resolve()
+    try:
+        top = subprocess.run(["git", "-C", str(folder), "rev-parse", "--show-toplevel"],
+                             capture_output=True, text=True, check=True).stdout.strip()
+    except (subprocess.CalledProcessError, FileNotFoundError):
+        top = None
+    bases = ([Path(top).resolve()] if top else []) + [ROOT]
+    for base in bases:
+        if folder.is_relative_to(base):
+            return folder.relative_to(base).as_posix()
+    raise DatasheetError(f"{folder} is in no clone of the project, so it cannot be named relative "
+                         "to the project")
+
+
 # PROJECT FILES
 
 @dataclass
@@ -624,7 +640,8 @@ def write_datasheet(run, output, plots):
     commit_words = (f"The folder is from commit {commit} ({commit_source})." if commit else
                     f"No commit is known for the folder, since {commit_source}.")
     text += [
-        f"Every figure on this page was read from the run folder `{run.folder}` by "
+        f"Every figure on this page was read from the run folder `{project_folder(run.folder)}` "
+        "of a clone by "
         f"scripts/datasheet.py. {commit_words} It holds runs of "
         f"{', '.join(run.benches()) or 'no bench'}. A figure the folder lacks is printed as "
         f"\"{NOT_RUN}\", and a run that printed none as \"{NO_FIGURE}\".",
@@ -804,7 +821,7 @@ def write_datasheet(run, output, plots):
     checks = run.comparator.get("checks", {}) if run.comparator else {}
     text += ["## Comparator", "",
              f"The comparator is the one drawn block. Its own sign-off run "
-             f"(`{run.comparator_folder}`) gives:", ""]
+             f"(`{project_folder(run.comparator_folder)}`) gives:", ""]
     text += table(["figure", "value"], [
         ["area", f"{show(figures['comparator.area_um2'])} um2"
          if "comparator.area_um2" in figures else NOT_RUN],

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -164,3 +165,18 @@ def test_garbled_codes_fail(tmp_path):
         plot_spectrum.read_codes(path)
     with pytest.raises(DatasheetError, match="missing"):
         plot_spectrum.read_codes(tmp_path / "none.txt")
+
+
+# RUN FOLDER
+
+def test_run_folder_is_named_inside_its_clone(tmp_path):
+    clone = tmp_path / "clone"
+    run = clone / "build" / "signoff" / "donut_sar"
+    run.mkdir(parents=True)
+    subprocess.run(["git", "init", "-q", str(clone)], check=True)
+    assert datasheet.project_folder(run) == "build/signoff/donut_sar"
+
+
+def test_run_folder_outside_any_clone_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.project_folder(tmp_path)

@@ -294,3 +294,101 @@ stage built are covered as follows.
   and 2.36%).
 - DR17: still not met, 463.4 fJ at typical on the extracted comparator.
 - DR18: model_agreement at fast_low, where the sampler injects most, is 0.618 LSB.
+
+Review of the whole specification built
+---------------------------------------
+
+The landing that built every part of the specification (f573e56) was read as a designer would:
+the comparator netlist and its extraction net by net, the drawing script, the sampler, the
+controller and its routed netlist, the pending list and the failure notes, with cmp_energy, the
+comparator's own sign-off, OpenSTA's power groups and the adc deck repeated on a clean clone. The
+plan change that followed was read by one reader who had no part in it. Every finding below was
+fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR26
+     - cmp_energy at typical on the extracted comparator: 463.4 fJ against 300 fJ (248.1 fJ on the
+       schematic). Extraction adds 147.4 fF of wiring, 121 fF of it on nets that switch in every
+       decision, because the drawing script placed rows and routed channels, so every net spanned
+       its rows and the channels between them.
+     - serious
+     - The comparator is drawn by a short script that places each device and draws each wire by
+       hand, with the logic as standard-cell pairs and the PMOS pair in the smallest well.
+     - comparator_energy on the extracted comparator, and the table of each net's extracted
+       wiring in doc/failures.md.
+   * - DR27
+     - A 40 fF wiring budget gives 270 to 325 fJ, since the devices alone take about 197 fJ and a
+       rail-to-rail femtofarad costs 3.2 fJ at 1.8 V.
+     - serious
+     - Each net's wiring is counted as its capacitance times its swing over VDD, at most 25 fF in
+       all, or 31 fF without the rdy gate.
+     - The wiring table with each net's swing, and comparator_energy.
+   * - DR28
+     - Taking load off q, qb and rdy moved cmp_noise at fast_low from 0.79 to 0.92 mV, since the
+       estimate ended its NMOS window at the largest split before rdy rose.
+     - serious
+     - cmp_noise ends the window at the first latch node crossing VDD/2, changed on the present
+       drawing first with the shift recorded. xp and xn are sized for noise after that.
+     - cmp_noise at every corner before and after the bench change and the redrawing
+       (doc/failures.md).
+   * - DR29
+     - A latch that holds DOUT or a segment bit closes on the cleared DAC state or follows q while
+       decision 0 resolves, and the constraints let q move at the rising edge.
+     - serious
+     - DOUT, the segment bits and every register that takes q stay edge-triggered behind clock
+       gates. q is timed from the falling edge of clk.
+     - Not built yet: the low-power controller is the next stage. The present controller has no
+       latch and no clock gate.
+   * - DR30
+     - Once the arrays or the samplers are drawn, the patches of cdac_missing_unit and
+       sampler_small_boost reach no simulation.
+     - serious
+     - Before each block is drawn, its fault becomes a slip in its drawing script that LVS cannot
+       see and that moves sndr_slow.
+     - Not built yet: the arrays and samplers are still schematics, and both faults still patch
+       them and fail sndr_slow in signoff's fault run.
+   * - DR31
+     - Sweeps of the whole macro for the model's new terms would add about 900 s a corner to adc,
+       CI's longest run, and sndr would repeat them.
+     - serious
+     - Both terms come from short decks of the arrays, samplers and comparator alone. The check
+       against the whole macro is a recorded make target outside CI.
+     - cpu_blocks_s printed by adc and sndr at every corner, and CI's wall time.
+   * - DR32
+     - model_agreement at typical: 1.027 LSB at +1.018 V, with the model's gain about 0.14% above
+       the transistors'.
+     - serious
+     - The two terms of DR31, and the static conversion as a test of the model.
+     - model_agreement at every corner, and the static conversion at typical.
+   * - DR33
+     - rdy is read by no block, yet its gate, wiring and bench load switch in every decision.
+     - minor
+     - The rdy gate is taken out of the product comparator.
+     - cmp_energy before and after (doc/failures.md).
+   * - DR34
+     - 0.05 fF of unequal coupling from phaseb onto the preamp nodes is about 0.3 mV at the input.
+     - minor
+     - Every switching net's coupling to xp and xn, and to lp and ln, is equal within 0.02 fF.
+     - The coupling table of the extracted comparator.
+   * - DR35
+     - The controller's 47 flip-flops pay about 41 nW each of clock power, 5.74 uW in all at the
+       adc run's activity.
+     - minor
+     - Registers behind clock gates, and the clock-gate outputs annotated for OpenSTA.
+     - Not built yet: the next stage. The power row is met with 18 uW of margin meanwhile.
+   * - DR36
+     - doc/datasheet.md named an absolute path of the machine that made it. e0, e1 and the dummy
+       cannot be split in quadrants.
+     - minor
+     - Runs are named by commit and by a folder relative to the project. The three small elements
+       sit together at the array's centre.
+     - tests/test_datasheet.py (a folder outside any clone fails). The array drawing is the next
+       stage.

@@ -13,7 +13,7 @@ BLOCK_BENCHES      := sampler_ron sampler_hold dacdrv_settle
 CROSSING_BENCHES   := $(BLOCK_BENCHES) cmp_delay
 
 .PHONY: all setup build sim corners crossings mc blocks tester test plot signoff \
-        layout model sndr datasheet logic flow clean
+        layout model sndr datasheet energy_split logic flow clean
 
 all: build
 
@@ -116,6 +116,16 @@ datasheet: setup
 	$(PYTHON) scripts/plot_transfer.py $(RUN) typical doc/adc_transfer.png
 	$(PYTHON) scripts/plot_spectrum.py $(RUN) slow doc/sndr_spectrum.png
 	$(PYTHON) scripts/datasheet.py $(RUN) doc/datasheet.md
+
+# ENERGY BY DEVICE GROUP
+# cmp_energy's worst decision at typical split by device group, on the extracted comparator of a
+# run folder. A folder that does not exist yet gets its cmp_energy run first. SCHEMATIC must be the
+# schematic of the drawing that the run extracted.
+SCHEMATIC ?= circuits/comparator.spice
+
+energy_split: setup build/gds/comparator.gds
+	test -d $(RUN) || $(SIM) cmp_energy --corner typical --out $(RUN)
+	$(PYTHON) scripts/energy_split.py $(RUN) --schematic $(SCHEMATIC)
 
 clean:
 	rm -rf build

@@ -120,11 +120,12 @@ datasheet: setup
 # ENERGY BY DEVICE GROUP
 # cmp_energy's worst decision at typical split by device group, on the extracted comparator of a
 # run folder. A folder that does not exist yet gets its cmp_energy run first. SCHEMATIC must be the
-# schematic of the drawing that the run extracted.
+# schematic of the drawing that the run extracted. signoff sim exits non-zero while the energy row is
+# missed, so its status is ignored. The split fails on a run log without energy_fj.
 SCHEMATIC ?= circuits/comparator.spice
 
 energy_split: setup build/gds/comparator.gds
-	test -d $(RUN) || $(SIM) cmp_energy --corner typical --out $(RUN)
+	-test -d $(RUN) || $(SIM) cmp_energy --corner typical --out $(RUN)
 	$(PYTHON) scripts/energy_split.py $(RUN) --schematic $(SCHEMATIC)
 
 clean:

@@ -489,6 +489,7 @@ def main(argv=None):
     parser.add_argument("--schematic", default="circuits/comparator.spice",
                         help="schematic of the drawing that the run extracted")
     parser.add_argument("--corner", default="typical")
+    parser.add_argument("--decision", type=int, help="also split this decision (1 to 7)")
     arguments = parser.parse_args(argv)
 
     results, worst, figure = run_split(arguments.run, arguments.schematic, arguments.corner)
@@ -499,6 +500,14 @@ def main(argv=None):
                      f"| {total * 1e15:.1f} |")
     lines += ["", f"Worst decision: {worst + 1}, at {results[worst]['input']:+g} V "
               f"(energy_fj = {figure} in the bench run).", "", *table(results[worst])]
+
+    if arguments.decision is not None:
+        if not 1 <= arguments.decision <= len(results):
+            raise SplitError(f"no decision {arguments.decision}")
+        chosen = results[arguments.decision - 1]
+        check_sum(chosen)
+        lines += ["", f"Decision {arguments.decision}, at {chosen['input']:+g} V.", "", *table(chosen)]
+
     text = "\n".join(lines) + "\n"
     report = Path(arguments.run) / "spec" / "cmp_energy" / arguments.corner / "split" / "energy_split.md"
     report.write_text(text)

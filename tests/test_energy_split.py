@@ -230,3 +230,23 @@ def test_bench_figure_must_be_there_once(tmp_path):
         energy_split.bench_figure(log, "energy_fj")
     with pytest.raises(SplitError):
         energy_split.bench_figure(tmp_path / "none.log", "energy_fj")
+
+
+# REPORT
+
+def test_report_splits_the_worst_and_a_chosen_decision(tmp_path, monkeypatch, capsys):
+    results = case_energies()
+    for result, level in zip(results, [0.5, -0.5]):
+        result["input"] = level
+    monkeypatch.setattr(energy_split, "run_split", lambda *arguments: (results, 1, 739.9))
+    (tmp_path / "spec" / "cmp_energy" / "typical" / "split").mkdir(parents=True)
+
+    energy_split.main([str(tmp_path), "--decision", "1"])
+    text = capsys.readouterr().out
+    assert "Worst decision: 2, at -0.5 V" in text
+    assert "Decision 1, at +0.5 V." in text
+    assert "| preamp | 360.0 | 76.6% |" in text
+    assert (tmp_path / "spec" / "cmp_energy" / "typical" / "split" / "energy_split.md").is_file()
+
+    with pytest.raises(SplitError, match="no decision 3"):
+        energy_split.main([str(tmp_path), "--decision", "3"])

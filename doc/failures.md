@@ -202,6 +202,71 @@ the PMOS diffusion, nets joined on li1 inside the pair), preamp nodes that do no
 between the pairs and the latch, and a smaller ps well, or a netlist with lighter switching nodes.
 The row stays in signoff/pending with its best figure.
 
+### Energy by device group
+
+scripts/energy_split.py splits the worst decision of a cmp_energy run by device group on its
+extracted netlist (`make energy_split RUN=build/NAME`, with SCHEMATIC set to the schematic of the
+drawing that the run extracted when it is not circuits/comparator.spice). Each extracted device is
+matched to the schematic device of the same type with the same gate net and the same drain and
+source nets, either way round, and its terminals on vdd and vddp are moved behind a 0 V source of
+its group. The dummies of the pairs (gate, drain and source on ps or vss) count with the preamp. The
+wiring capacitors stay on the shared rails, so a net's wiring is charged by the group whose devices
+pull it up. The bidirectional transient of cmp_energy is then run again on that netlist with the
+bench's input, clock and loads, and v(vdd) times each group's current is integrated over every
+decision's window, from 50 ns before the clock rise to one period later. The decision with the most
+pin energy of the seven in that run is split. The script fails on a device that matches no schematic
+device or matches devices of two groups, on groups that miss the pin energy by more than 1%, and on
+a worst decision more than 1% from the run's energy_fj.
+
+| group | schematic devices |
+|---|---|
+| preamp | input pairs and their dummies, both tails and their switches, XRP and XRN, oneway precharge |
+| detector and phase latch | XPH1, XPH3 to XPH5, XPH7, XPH8, XDL, XDP1, XDP2, XDN1, XDN2, XPI1, XPI2 |
+| regenerative latch | XLT, XLS, cross pair, latch inputs and reset |
+| output stages and SR latch | XOB1 to XOB8, XSR1 to XSR8, and the rdy gate (XRD1 to XRD4) where it is drawn |
+| mode and reset gates | XOI1, XOI2, XRG1 to XRG4 |
+
+Both drawings below are the extracted layout at typical, and in both the worst decision is the one at
++1.4 V. The drawing of f573e56 with its rdy gate (cmp_energy run build/split_before at f573e56,
+energy_fj 463.4 fJ, split against the schematic of f573e56):
+
+| group | fJ | share |
+|---|---|---|
+| preamp | 111.3 | 24.0% |
+| detector and phase latch | 122.6 | 26.4% |
+| regenerative latch | 51.8 | 11.2% |
+| output stages and SR latch | 141.6 | 30.6% |
+| mode and reset gates | 35.6 | 7.7% |
+| sum of the groups | 462.8 | 99.9% |
+| VDD pin | 463.4 | 100% |
+
+The drawing of 5d51b92 without the rdy gate, same router (cmp_energy run build/split_after at
+5d51b92, energy_fj 409.2 fJ):
+
+| group | fJ | share |
+|---|---|---|
+| preamp | 111.1 | 27.2% |
+| detector and phase latch | 121.2 | 29.6% |
+| regenerative latch | 52.7 | 12.9% |
+| output stages and SR latch | 90.3 | 22.1% |
+| mode and reset gates | 35.6 | 8.7% |
+| sum of the groups | 410.9 | 100.4% |
+| VDD pin | 409.1 | 100% |
+
+For comparison, the schematic of 5d51b92, which has no wiring, takes 197.2 fJ in the same +1.4 V
+decision: preamp 78.0 fJ, detector and phase latch 50.3 fJ, regenerative latch 20.7 fJ, output
+stages and SR latch 35.7 fJ, mode and reset gates 12.4 fJ. That is cmp_energy run
+build/split_schematic with --schematic at 649b7d9, whose circuits and benches are those of 5d51b92,
+split with --decision 6. Its own worst decision is the one at 0 V, with 203.8 fJ.
+
+- Removing the rdy gate took 51 fJ from the output stages and left every other group within 1.4 fJ.
+- Against the schematic, the extracted drawing (wiring and drawn junctions) adds 71 fJ to the
+  detector and phase latch, whose devices charge phaseb, phase and ph3, more than to any other
+  group. The output stages gain 55 fJ, the preamp 33 fJ, the regenerative latch 32 fJ and the
+  mode and reset gates 23 fJ.
+- The sum of the groups differs from the pin by the charge of the wiring capacitors on the rails
+  (q to vdd, for example), which no group draws: -0.6 fJ and +1.8 fJ in the two drawings.
+
 ## Systematic offset from unequal preamp node wiring
 
 On the first drawn comparator, cmp_energy decided +1 mV wrong in both modes. xp and xn had 11.5 and

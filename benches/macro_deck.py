@@ -163,7 +163,9 @@ def deck_text(corner, stimulus, image):
     for bit in range(10):
         lines.append(f"Cdout{bit} dout{bit} 0 10f")
     lines.append("Ceoc eoc 0 10f")
-    lines += ["", ".options method=gear"]
+    # KLU takes about a fifth off the transient's CPU time and gives the same codes. The 2 ns step
+    # stays, since a longer one moves codes by an LSB or two.
+    lines += ["", ".options method=gear klu"]
     if stimulus.steered:
         return "\n".join(lines + [".end"]) + "\n"
     lines += [

@@ -13,7 +13,7 @@ BLOCK_BENCHES      := sampler_ron sampler_hold dacdrv_settle
 CROSSING_BENCHES   := $(BLOCK_BENCHES) cmp_delay
 
 .PHONY: all setup build sim corners crossings mc blocks tester test plot signoff \
-        layout model sndr datasheet logic flow clean
+        layout model sndr static datasheet logic flow clean
 
 all: build
 
@@ -52,6 +52,10 @@ crossings: setup build
 	  --out build/crossings/crossings
 	$(PYTHON) scripts/crossings_table.py build/crossings/corners build/crossings/crossings \
 	  build/mc/adc doc/crossings.md
+
+# The model's residue against the whole macro's in the same DAC state, outside CI
+static: setup build
+	signoff sim benches/ranges.toml static --corner typical --out build/static
 
 blocks: setup
 	$(SIM) $(BLOCK_BENCHES) cmp_delay --corner $(CORNERS) -j $(JOBS)

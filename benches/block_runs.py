@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.macro_deck import ROOT
+from benches.macro_deck import CLOCK_PERIOD, ROOT, pwl
 from donut_sar import model, noise
 
 CHARGE_RAMP = 20e-6      # s for 1.6 V, slow enough that the top plate is at rest
@@ -17,6 +17,10 @@ CHARGE_LEVELS = np.linspace(0.0, 1.5, 31)
 RON_LEVELS = 16          # input levels from 0 to 2 VCM
 RON_TRACK = 1e-6
 RON_STEP = 1.2e-6
+HOLD_LEVELS = [-1.45, -1.0, -0.7, -0.4, -0.2, -0.1, 0.0, 0.1, 0.2, 0.4, 0.7, 1.0, 1.45]
+DECISION_LEVELS = [-1.4, -0.4, -0.1, -0.01, -0.001, 0.0, 0.001, 0.01, 0.1, 0.4, 1.4]
+LOGIC_EDGE = 0.2e-9      # the controller's output edge
+READ_EARLY = 5e-9        # plates are read this long before a clock edge
 
 
 # DECKS
@@ -146,6 +150,155 @@ def top_plate_charge(corner, folder):
     return levels, positive, negative_levels, negative, unit, edge
 
 
+# PLATES IN A CONVERSION
+
+def plates_alone():
+    """sar_analog without its drivers, as sar_plates with every bottom plate a port."""
+    text = (ROOT / "circuits" / "sar_analog.spice").read_text()
+    bottoms = [f"b{side}{element}" for side in "pn" for element in range(13)]
+    lines = [".subckt sar_plates vinp vinn vref vcm vdd vss smp cclk q " + " ".join(bottoms)]
+    inside = False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = True
+            continue
+        if inside and line.startswith("+"):
+            continue
+        inside = False
+        if fields and (re.fullmatch(r"XR[PN]\d+", fields[0])
+                       or any(re.fullmatch(r"(up|dn)\d+", name) for name in fields[1:3])):
+            continue
+        lines.append(line)
+    if not any(line.startswith("XCMP ") for line in lines):
+        raise RuntimeError("sar_analog.spice has no comparator instance XCMP")
+    return "\n".join(lines)
+
+
+class Timeline:
+    """Sources of a block deck that step between held values at the logic's edge."""
+
+    def __init__(self, initial):
+        self.points = {name: [(0.0, value)] for name, value in initial.items()}
+
+    def set(self, name, time, value):
+        self.points[name].append((time, value))
+
+    def sources(self):
+        return [f"V{name} {name} 0 pwl({pwl(points, LOGIC_EDGE)})"
+                for name, points in self.points.items()]
+
+
+def plates_deck(corner, title, timeline, reads, stop):
+    """sar_plates driven by the timeline; reads are (name, node, time)."""
+    body = [
+        plates_alone(),
+        "",
+        "* PLATES, SAMPLERS AND COMPARATOR",
+        "* First instance with devices, so the comparator draws the same mismatch as alone.",
+        "XMAC vinp vinn vref vcm vdd 0 smp cclk q "
+        + " ".join(f"b{side}{element}" for side in "pn" for element in range(13)) + " sar_plates",
+        "Vsup vdd 0 {vdd}",
+        "Vref vref 0 {vref}",
+        "Vcm vcm 0 {vcm}",
+        "Cq q 0 2f",
+        *timeline.sources(),
+        ".options method=gear",
+        ".control",
+        "set num_threads=1",
+        "save v(xmac.top_p) v(xmac.top_n)",
+        f"tran 1n {stop:.9g}",
+        *[f"meas tran {name} find v({node}) at={time:.9g}" for name, node, time in reads],
+        *[f'echo "{name} = $&{name}"' for name, _, _ in reads],
+        ".endc",
+    ]
+    return deck(corner, title, "\n".join(body))
+
+
+def frame_start(corner, start):
+    """Cycle 0 of a frame whose previous decision rises at `start`, and the sampling instant."""
+    period = CLOCK_PERIOD
+    cycle0 = start + (1 - corner.duty) * period
+    return cycle0, cycle0 + (1 + corner.duty) * period
+
+
+def hold_run(corner, folder, sweep):
+    """Plates in the final state of each level's code, the comparator in reset after sampling.
+
+    Each level follows one decision, as at the end of the frame before it, is sampled with the
+    frame's timing, and moves straight to the final state of the code that the sweep-only model
+    gives it, at the frame's first DAC step. The plates are read where the second decision would
+    come.
+    """
+    period = CLOCK_PERIOD
+    levels = np.array(HOLD_LEVELS)
+    codes = model.convert(sweep, model.draw_arrays(sweep), corner.vcm + levels / 2,
+                          corner.vcm - levels / 2).codes
+    states = model.final_state(codes)
+    bottoms = {f"b{side}{element}": corner.vcm for side in "pn" for element in range(13)}
+    timeline = Timeline({"vinp": corner.vcm, "vinn": corner.vcm, "smp": 0.0, "cclk": 0.0,
+                         **bottoms})
+    reads = []
+    start = 0.2e-6
+    for index, level in enumerate(levels):
+        cycle0, sampling = frame_start(corner, start)
+        timeline.set("cclk", start, corner.vdd)
+        timeline.set("cclk", cycle0, 0.0)
+        timeline.set("smp", cycle0, corner.vdd)
+        timeline.set("smp", sampling, 0.0)
+        timeline.set("vinp", cycle0, corner.vcm + level / 2)
+        timeline.set("vinn", cycle0, corner.vcm - level / 2)
+        for name in bottoms:
+            timeline.set(name, cycle0, corner.vcm)
+        for element in range(13):
+            state = states[element, index]
+            timeline.set(f"bp{element}", cycle0 + 3 * period, bottom(corner, state))
+            timeline.set(f"bn{element}", cycle0 + 3 * period, bottom(corner, -state))
+        start = cycle0 + (4 + corner.duty) * period
+        reads += [(f"top_p{index}", "xmac.top_p", start - READ_EARLY),
+                  (f"top_n{index}", "xmac.top_n", start - READ_EARLY)]
+    output = run(folder, "hold", plates_deck(corner, "plates in hold after sampling", timeline,
+                                             reads, start))
+    rows = [(level, code, printed(output, f"top_p{index}"), printed(output, f"top_n{index}"))
+            for index, (level, code) in enumerate(zip(levels, codes))]
+    return rows
+
+
+def decision_run(corner, folder):
+    """Plates before one decision on the held level and where the next decision would come."""
+    period = CLOCK_PERIOD
+    timeline = Timeline({"vinp": corner.vcm, "vinn": corner.vcm, "smp": 0.0, "cclk": 0.0,
+                         **{f"b{side}{element}": corner.vcm for side in "pn"
+                            for element in range(13)}})
+    reads = []
+    start = 0.2e-6
+    for index, level in enumerate(DECISION_LEVELS):
+        cycle0, sampling = frame_start(corner, start)
+        timeline.set("cclk", start, corner.vdd)
+        timeline.set("cclk", cycle0, 0.0)
+        timeline.set("smp", cycle0, corner.vdd)
+        timeline.set("smp", sampling, 0.0)
+        timeline.set("vinp", cycle0, corner.vcm + level / 2)
+        timeline.set("vinn", cycle0, corner.vcm - level / 2)
+        decision = cycle0 + (2 + corner.duty) * period
+        timeline.set("cclk", decision, corner.vdd)
+        timeline.set("cclk", cycle0 + 3 * period, 0.0)
+        start = decision + period
+        reads += [(f"before_p{index}", "xmac.top_p", decision - READ_EARLY),
+                  (f"before_n{index}", "xmac.top_n", decision - READ_EARLY),
+                  (f"after_p{index}", "xmac.top_p", start - READ_EARLY),
+                  (f"after_n{index}", "xmac.top_n", start - READ_EARLY)]
+    output = run(folder, "decision", plates_deck(corner, "plates across one decision", timeline,
+                                                 reads, start))
+    return [(level, *(printed(output, f"{name}{index}")
+                      for name in ("before_p", "before_n", "after_p", "after_n")))
+            for index, level in enumerate(DECISION_LEVELS)]
+
+
+def bottom(corner, state):
+    return corner.vref if state > 0 else 0.0 if state < 0 else corner.vcm
+
+
 # SAMPLER
 
 def sampler_ron(corner, folder):
@@ -211,6 +364,21 @@ def write_parameters(corner, folder, with_noise):
 
     scalars = {"unit_f": unit, "edge_um": edge, "temperature_c": temperature(corner), "vref_v": corner.vref,
                "vcm_v": corner.vcm, "offset_v": comparator_offset(corner, folder / "offset")}
+
+    # The hold run moves each level to the final state of its code in the model with the
+    # sweep alone.
+    elements, dummies = model.read_array(corner.netlist)
+    units = sum(elements) + dummies
+    sweep = model.Parameters(
+        corner=corner.name, source=source, vref=corner.vref, vcm=corner.vcm,
+        temperature_c=scalars["temperature_c"], unit_f=unit, unit_sigma=0.0, elements=elements,
+        dummies=dummies, parasitic_p=model.Curve(levels, positive - units * unit),
+        parasitic_n=model.Curve(negative_levels, negative - units * unit))
+    model.write_table(target / "hold_charge.txt", corner.name, source, model.HOLD_COLUMNS,
+                      hold_run(corner, folder / "hold", sweep))
+    model.write_table(target / "decision_charge.txt", corner.name, source,
+                      model.DECISION_COLUMNS, decision_run(corner, folder / "decision"))
+
     if with_noise:
         scalars["noise_v"] = comparator_noise(corner, folder / "noise")
         levels, ron = sampler_ron(corner, folder / "sampler")

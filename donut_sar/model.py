@@ -16,6 +16,8 @@ BINARY = 6
 UNIT_SIZE = (3.0, 3.0)       # um, the only capacitor the arrays are built from
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 KIT_GLOBALS = "sky130A/libs.tech/combined/continuous/models_global.spice"
+HOLD_COLUMNS = ["input_v", "code", "top_p_v", "top_n_v"]
+DECISION_COLUMNS = ["input_v", "before_p_v", "before_n_v", "after_p_v", "after_n_v"]
 
 
 class ModelInputError(RuntimeError):
@@ -56,26 +58,38 @@ def _lines(path):
     return lines
 
 
-def read_curve(path, x_name, y_name):
-    """(corner, source, x, y) of a curve file, x rising."""
+def write_table(path, corner, source, names, rows):
+    lines = [f"corner = {corner}", f"source = {source}", f"columns = {' '.join(names)}"]
+    lines += [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_table(path, names):
+    """(corner, source, columns) of a table file, its first column rising."""
     lines = _lines(path)
     head = _header(path, lines[:3], ["corner", "source", "columns"])
-    if head["columns"].split() != [x_name, y_name]:
-        raise ModelInputError(f"{path}: columns '{head['columns']}', expected '{x_name} {y_name}'")
+    if head["columns"].split() != list(names):
+        raise ModelInputError(f"{path}: columns '{head['columns']}', expected '{' '.join(names)}'")
     rows = []
     for number, line in enumerate(lines[3:], start=4):
-        fields = line.split()
         try:
-            values = [float(text) for text in fields]
+            values = [float(text) for text in line.split()]
         except ValueError:
             values = []
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
-            raise ModelInputError(f"{path}, line {number}: two numbers expected, found '{line}'")
+        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
+            raise ModelInputError(f"{path}, line {number}: {len(names)} numbers expected, "
+                                  f"found '{line}'")
         rows.append(values)
     data = np.array(rows)
     if len(data) < 2 or np.any(np.diff(data[:, 0]) <= 0):
-        raise ModelInputError(f"{path}: needs two or more rows with {x_name} rising")
-    return head["corner"], head["source"], data[:, 0], data[:, 1]
+        raise ModelInputError(f"{path}: needs two or more rows with {names[0]} rising")
+    return head["corner"], head["source"], data.T
+
+
+def read_curve(path, x_name, y_name):
+    """(corner, source, x, y) of a curve file, x rising."""
+    corner, source, (x, y) = read_table(path, [x_name, y_name])
+    return corner, source, x, y
 
 
 def read_scalars(path, names):
@@ -173,6 +187,10 @@ class Parameters:
     noise_v: float = 0.0
     ron: Curve = None             # sampler on-resistance against input level
     ktc: bool = True              # sampled noise of the top plates, when noise is on
+    hold_p: Curve = None          # charge on the P plate in hold beyond its sweep, against the sampled level
+    hold_n: Curve = None
+    decision_p: Curve = None      # charge the latest decision leaves on the P plate, against its input
+    decision_n: Curve = None
     notes: dict = field(default_factory=dict)
 
     @classmethod
@@ -203,12 +221,29 @@ class Parameters:
                 raise ModelInputError(f"{name}: corner {ron_corner}, the others {corner}")
             ron = Curve(level, resistance)
 
-        return cls(corner=corner, source=source, vref=scalars["vref_v"], vcm=scalars["vcm_v"],
-                   temperature_c=scalars["temperature_c"], unit_f=scalars["unit_f"],
-                   unit_sigma=kit_unit_sigma(scalars["edge_um"]),
-                   elements=elements, dummies=dummies, parasitic_p=parasitic["p"],
-                   parasitic_n=parasitic["n"], offset_v=scalars["offset_v"],
-                   noise_v=scalars.get("noise_v", 0.0), ron=ron)
+        parameters = cls(corner=corner, source=source, vref=scalars["vref_v"],
+                         vcm=scalars["vcm_v"], temperature_c=scalars["temperature_c"],
+                         unit_f=scalars["unit_f"], unit_sigma=kit_unit_sigma(scalars["edge_um"]),
+                         elements=elements, dummies=dummies, parasitic_p=parasitic["p"],
+                         parasitic_n=parasitic["n"], offset_v=scalars["offset_v"],
+                         noise_v=scalars.get("noise_v", 0.0), ron=ron)
+
+        name = folder / "hold_charge.txt"
+        hold_corner, _, (level, codes, top_p, top_n) = read_table(name, HOLD_COLUMNS)
+        if hold_corner != corner:
+            raise ModelInputError(f"{name}: corner {hold_corner}, the others {corner}")
+        if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes >= 1 << BITS)):
+            raise ModelInputError(f"{name}: codes must be whole numbers from 0 to {(1 << BITS) - 1}")
+        parameters.hold_p, parameters.hold_n = hold_charge(parameters, level, codes.astype(int),
+                                                           top_p, top_n)
+
+        name = folder / "decision_charge.txt"
+        decision_corner, _, (level, *voltages) = read_table(name, DECISION_COLUMNS)
+        if decision_corner != corner:
+            raise ModelInputError(f"{name}: corner {decision_corner}, the others {corner}")
+        parameters.decision_p, parameters.decision_n = decision_charge(parameters, level,
+                                                                       *voltages)
+        return parameters
 
     def describe(self):
         """One line for each parameter, with the corner and run it came from."""
@@ -235,6 +270,13 @@ class Parameters:
         if self.noise_v > 0:
             lines.append(f"comparator noise {self.noise_v * 1e3:.4f} mV rms ({where}, "
                          "cmp_noise deck)")
+        for name, curve in (("hold charge", self.hold_p), ("decision charge", self.decision_p)):
+            if curve is not None:
+                other = self.hold_n if curve is self.hold_p else self.decision_n
+                values = " / ".join(f"{curve.at(level) * 1e15:+.2f} {other.at(level) * 1e15:+.2f}"
+                                    for level in (-1.4, -0.2, 0.2, 1.4))
+                lines.append(f"{name} P N {values} fC at -1.4 / -0.2 / +0.2 / +1.4 V "
+                             f"({where}, {name.split()[0]} block run)")
         if self.ron is not None:
             lines.append(f"sampler on-resistance {self.ron.y.min():.1f} to {self.ron.y.max():.1f} ohm "
                          f"from 0 to {self.ron.x[-1]:.2f} V ({where}, sampler block run)")
@@ -277,6 +319,11 @@ def draw_arrays(parameters, rng=None):
 def bottom_voltage(parameters, state):
     """Bottom-plate voltage of each element: up at VREF, down at ground, else VCM."""
     return np.where(state > 0, parameters.vref, np.where(state < 0, 0.0, parameters.vcm))
+
+
+def plate_charge(capacitors, bottoms, parasitic, voltage):
+    """Charge of a top plate at `voltage`, sum_i C_i (V - Vb_i) + Qpar(V)."""
+    return capacitors @ (voltage - bottoms) + parasitic_charge(parasitic, voltage)
 
 
 def solve_top(charge, capacitors, bottoms, parasitic, guess):
@@ -324,6 +371,81 @@ def segment_moves(prefix, decided):
     return index < lower[None, :], index >= upper[None, :]
 
 
+def final_state(codes):
+    """P-side element states in which the conversion of each code takes its last decision."""
+    codes = np.asarray(codes, dtype=int)
+    state = np.zeros((BINARY + SEGMENTS + 1, codes.size))
+    down, up = segment_moves(codes >> (BITS - SEGMENT_BITS), SEGMENT_BITS)
+    state[BINARY:BINARY + SEGMENTS] = np.where(down, -1, np.where(up, 1, 0))
+    for element in range(BINARY):
+        state[element] = np.where((codes >> (element + 1)) & 1, -1, 1)
+    return state
+
+
+def term(curve, level):
+    return 0.0 if curve is None else curve.at(level)
+
+
+# TERMS FROM THE HOLD AND DECISION BLOCK RUNS
+
+def hold_charge(parameters, level, codes, top_p, top_n):
+    """Charge each plate carries in the final state of `codes` beyond what its sweep predicts.
+
+    The block run samples the differential level, sets the bottom plates to the final state of
+    the code with the comparator in reset, and reads both plates. The term is the charge that
+    puts the model's plates at those voltages, against the sampled level.
+    """
+    arrays = draw_arrays(parameters)
+    state = final_state(codes)
+    sampled = np.zeros_like(state)
+    curves = []
+    for capacitors, parasitic, sign, top in ((arrays.p, parameters.parasitic_p, 1, top_p),
+                                              (arrays.n, parameters.parasitic_n, -1, top_n)):
+        vin = parameters.vcm + sign * level / 2
+        held = (plate_charge(capacitors, bottom_voltage(parameters, sign * state), parasitic, top)
+                - plate_charge(capacitors, bottom_voltage(parameters, sampled), parasitic, vin))
+        curves.append(Curve(level, held))
+    return curves
+
+
+def decision_charge(parameters, level, before_p, before_n, after_p, after_n):
+    """Charge one decision leaves on each plate, from the plates before and after it."""
+    arrays = draw_arrays(parameters)
+    bottoms = bottom_voltage(parameters, np.zeros((len(arrays.p), len(level))))
+    curves = []
+    for capacitors, parasitic, before, after in ((arrays.p, parameters.parasitic_p, before_p, after_p),
+                                                 (arrays.n, parameters.parasitic_n, before_n, after_n)):
+        left = (plate_charge(capacitors, bottoms, parasitic, after)
+                - plate_charge(capacitors, bottoms, parasitic, before))
+        curves.append(Curve(level, left))
+    return curves
+
+
+def residue_lsb(parameters, top_p, top_n, offset_v=0.0):
+    """Plate difference beyond the offset, over one unit element's differential step."""
+    step_v = parameters.vref * parameters.unit_f * 2 / (
+        parameters.side_capacitance(top_p, "p") + parameters.side_capacitance(top_n, "n"))
+    return (top_p - top_n - offset_v) / step_v
+
+
+def static_residue(parameters, arrays, vin_p, vin_n, codes):
+    """Residue in LSB of the plates set straight to the final state of `codes`, no decision."""
+    vin_p = np.asarray(vin_p, dtype=float)
+    vin_n = np.asarray(vin_n, dtype=float)
+    state = final_state(codes)
+    sampled = np.zeros_like(state)
+    level = vin_p - vin_n
+    charge_p = (plate_charge(arrays.p, bottom_voltage(parameters, sampled), parameters.parasitic_p,
+                             vin_p) + term(parameters.hold_p, level))
+    charge_n = (plate_charge(arrays.n, bottom_voltage(parameters, sampled), parameters.parasitic_n,
+                             vin_n) + term(parameters.hold_n, level))
+    top_p = solve_top(charge_p, arrays.p, bottom_voltage(parameters, state), parameters.parasitic_p,
+                      vin_p)
+    top_n = solve_top(charge_n, arrays.n, bottom_voltage(parameters, -state),
+                      parameters.parasitic_n, vin_n)
+    return residue_lsb(parameters, top_p, top_n), top_p, top_n
+
+
 @dataclass
 class Result:
     codes: np.ndarray
@@ -349,6 +471,7 @@ def convert(parameters, arrays, vin_p, vin_n, slope_p=None, slope_n=None, rng=No
                       * slope_p)
         sampled_n -= (parameters.ron.at(vin_n) * parameters.side_capacitance(vin_n, "n")
                       * slope_n)
+    level = sampled_p - sampled_n
     if rng is not None and parameters.ktc:
         sampled_p += rng.standard_normal(count) * parameters.ktc_v(vcm)
         sampled_n += rng.standard_normal(count) * parameters.ktc_v(vcm)
@@ -356,20 +479,22 @@ def convert(parameters, arrays, vin_p, vin_n, slope_p=None, slope_n=None, rng=No
     elements = len(parameters.elements)
     state_p = np.zeros((elements + 1, count))
     state_n = np.zeros((elements + 1, count))
-    charge_p = (arrays.p @ (sampled_p[None, :] - bottom_voltage(parameters, state_p))
-                + parasitic_charge(parameters.parasitic_p, sampled_p))
-    charge_n = (arrays.n @ (sampled_n[None, :] - bottom_voltage(parameters, state_n))
-                + parasitic_charge(parameters.parasitic_n, sampled_n))
+    charge_p = plate_charge(arrays.p, bottom_voltage(parameters, state_p), parameters.parasitic_p,
+                            sampled_p)
+    charge_n = plate_charge(arrays.n, bottom_voltage(parameters, state_n), parameters.parasitic_n,
+                            sampled_n)
     top_p, top_n = sampled_p, sampled_n
+    left_p = np.zeros(count)
+    left_n = np.zeros(count)
 
     # DECISIONS AND STEPS
     bits = np.zeros((BITS, count), dtype=int)
     prefix = np.zeros(count, dtype=int)
     segments = slice(BINARY, BINARY + SEGMENTS)
     for step in range(BITS):
-        top_p = solve_top(charge_p, arrays.p, bottom_voltage(parameters, state_p),
+        top_p = solve_top(charge_p + left_p, arrays.p, bottom_voltage(parameters, state_p),
                           parameters.parasitic_p, top_p)
-        top_n = solve_top(charge_n, arrays.n, bottom_voltage(parameters, state_n),
+        top_n = solve_top(charge_n + left_n, arrays.n, bottom_voltage(parameters, state_n),
                           parameters.parasitic_n, top_n)
         difference = top_p - top_n
         if rng is not None and parameters.noise_v > 0:
@@ -378,6 +503,12 @@ def convert(parameters, arrays, vin_p, vin_n, slope_p=None, slope_n=None, rng=No
         bits[BITS - 1 - step] = decision
         if step == BITS - 1:
             break
+
+        # From here on the plates are off their sampled level and carry the hold charge. A
+        # decision's charge does not add up over decisions: each one replaces the last, because
+        # it sits on comparator nodes that every decision sets again.
+        left_p = term(parameters.hold_p, level) + term(parameters.decision_p, top_p - top_n)
+        left_n = term(parameters.hold_n, level) + term(parameters.decision_n, top_p - top_n)
 
         # After q high the P side moves down and the N side up, the reverse after q low.
         if step < SEGMENT_BITS:
@@ -391,11 +522,8 @@ def convert(parameters, arrays, vin_p, vin_n, slope_p=None, slope_n=None, rng=No
 
     codes = (bits * (1 << np.arange(BITS))[:, None]).sum(axis=0)
 
-    # The residue before the last decision, over one unit element's differential step,
-    # places the sample within its code.
-    step_v = parameters.vref * parameters.unit_f * 2 / (
-        parameters.side_capacitance(top_p, "p") + parameters.side_capacitance(top_n, "n"))
-    residue = (top_p - top_n - parameters.offset_v) / step_v
+    # The residue before the last decision places the sample within its code.
+    residue = residue_lsb(parameters, top_p, top_n, parameters.offset_v)
     unrounded = codes - bits[0] + 0.5 + residue
     return Result(codes, unrounded)
 
@@ -486,7 +614,8 @@ def ideal(parameters):
     """The same corner with every error of the circuit taken out."""
     flat = Curve(np.array([0.0, 2 * parameters.vcm]), np.zeros(2))
     return replace(parameters, parasitic_p=flat, parasitic_n=flat, offset_v=0.0, noise_v=0.0,
-                   ron=None, ktc=False)
+                   ron=None, ktc=False, hold_p=None, hold_n=None, decision_p=None,
+                   decision_n=None)
 
 
 def budget_lines(parameters, arrays, seed=1):
@@ -505,7 +634,10 @@ def budget_lines(parameters, arrays, seed=1):
         "capacitor_mismatch": (base, arrays),
         "sampler_tracking": (replace(base, ron=parameters.ron), nominal),
         "top_plate_parasitic": (replace(base, parasitic_p=parameters.parasitic_p,
-                                        parasitic_n=parameters.parasitic_n), nominal),
+                                        parasitic_n=parameters.parasitic_n,
+                                        hold_p=parameters.hold_p, hold_n=parameters.hold_n,
+                                        decision_p=parameters.decision_p,
+                                        decision_n=parameters.decision_n), nominal),
     }
     lines = {"quantization": quantization}
     for name, (case, case_arrays) in cases.items():

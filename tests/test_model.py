@@ -129,6 +129,11 @@ def write_block_runs(folder, corner="slow", ron_corner="slow"):
     model.write_scalars(folder / "blocks.txt", corner, "test",
                         {"unit_f": UNIT_F, "edge_um": 0.15, "temperature_c": -40, "vref_v": 1.5,
                          "vcm_v": 0.75, "offset_v": 0.3e-3, "noise_v": 0.3e-3})
+    model.write_table(folder / "hold_charge.txt", corner, "test", model.HOLD_COLUMNS,
+                      [(-1.0, 170, 0.7502, 0.7498), (0.0, 511, 0.7501, 0.7499),
+                       (1.0, 853, 0.7500, 0.7499)])
+    model.write_table(folder / "decision_charge.txt", corner, "test", model.DECISION_COLUMNS,
+                      [(-0.1, 0.70, 0.80, 0.7001, 0.8001), (0.1, 0.80, 0.70, 0.8001, 0.7001)])
 
 
 def test_block_runs_give_the_parameters(tmp_path):
@@ -138,6 +143,30 @@ def test_block_runs_give_the_parameters(tmp_path):
     assert params.parasitic_p.at(0.75) == pytest.approx(107.5e-15, rel=1e-6)
     assert params.unit_sigma == pytest.approx(0.0047 / 3.15, rel=1e-3)
     assert all("slow" in line for line in params.describe() if "kit" not in line)
+
+
+@pytest.mark.parametrize("name", ["sampler_ron.txt", "hold_charge.txt", "decision_charge.txt"])
+def test_each_block_run_file_is_needed(tmp_path, name):
+    write_block_runs(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(ModelInputError, match=f"{name}: block-run file missing"):
+        Parameters.from_block_runs(tmp_path, ROOT / "circuits" / "cdac.spice", True)
+
+
+def test_hold_run_with_a_fractional_code_fails(tmp_path):
+    write_block_runs(tmp_path)
+    path = tmp_path / "hold_charge.txt"
+    path.write_text(path.read_text().replace(" 853 ", " 853.5 "))
+    with pytest.raises(ModelInputError, match="whole numbers"):
+        Parameters.from_block_runs(tmp_path, ROOT / "circuits" / "cdac.spice", False)
+
+
+def test_decision_run_with_a_short_row_fails(tmp_path):
+    write_block_runs(tmp_path)
+    path = tmp_path / "decision_charge.txt"
+    path.write_text(path.read_text().replace(" 0.8001\n", "\n", 1))
+    with pytest.raises(ModelInputError, match="decision_charge.txt, line 4: 5 numbers"):
+        Parameters.from_block_runs(tmp_path, ROOT / "circuits" / "cdac.spice", False)
 
 
 def test_missing_block_run_file_fails(tmp_path):
@@ -193,3 +222,79 @@ def test_netlist_without_an_array_fails(tmp_path):
         model.read_array(path)
     with pytest.raises(ModelInputError, match="netlist missing"):
         model.read_array(tmp_path / "none.spice")
+
+
+# HOLD AND DECISION TERMS
+
+def plates_with(params, codes, level, extra_p, extra_n):
+    """Plates of an exact converter in the final state of `codes`, each carrying extra charge."""
+    arrays = model.draw_arrays(params)
+    state = model.final_state(codes)
+    sampled = np.zeros_like(state)
+    vin_p, vin_n = 0.75 + level / 2, 0.75 - level / 2
+    tops = []
+    for capacitors, parasitic, sign, vin, extra in ((arrays.p, params.parasitic_p, 1, vin_p, extra_p),
+                                                    (arrays.n, params.parasitic_n, -1, vin_n, extra_n)):
+        charge = model.plate_charge(capacitors, model.bottom_voltage(params, sampled), parasitic, vin)
+        tops.append(model.solve_top(charge + extra, capacitors,
+                                    model.bottom_voltage(params, sign * state), parasitic, vin))
+    return tops
+
+
+def test_final_state_gives_the_residue_of_the_conversion():
+    params = parameters(100e-15)
+    arrays = model.draw_arrays(params)
+    levels = np.array([-1.3, -0.41, 0.0021, 0.9])
+    result = model.convert(params, arrays, 0.75 + levels / 2, 0.75 - levels / 2)
+    residue, _, _ = model.static_residue(params, arrays, 0.75 + levels / 2, 0.75 - levels / 2,
+                                         result.codes)
+    assert np.allclose(result.codes - (result.codes & 1) + 0.5 + residue, result.unrounded,
+                       atol=1e-9)
+
+
+def test_hold_charge_is_read_back_from_the_plates():
+    params = parameters(100e-15)
+    level = np.array([-1.0, 0.3, 1.2])
+    codes = np.array([170, 615, 921])
+    extra_p = np.array([3e-15, -1e-15, -8e-15])
+    extra_n = np.array([-6e-15, 2e-15, 2.5e-15])
+    top_p, top_n = plates_with(params, codes, level, extra_p, extra_n)
+    hold_p, hold_n = model.hold_charge(params, level, codes, top_p, top_n)
+    assert np.allclose(hold_p.y, extra_p, atol=0.01e-15)
+    assert np.allclose(hold_n.y, extra_n, atol=0.01e-15)
+
+
+def test_hold_charge_moves_the_code_by_its_share_of_the_plate():
+    # -10 fC on P and +10 fC on N against one unit's step of VREF: -20 / (1.5 x 19.845) LSB.
+    base = parameters(100e-15)
+    flat = Curve(np.array([-1.5, 1.5]), np.full(2, -10e-15))
+    held = replace(base, hold_p=flat, hold_n=Curve(flat.x, -flat.y))
+    for level in (-1.2, 0.5, 1.3):
+        _, before = code_of(base, level)
+        _, after = code_of(held, level)
+        assert after - before == pytest.approx(-0.672, abs=0.02)
+
+
+def test_decision_charge_is_read_back_from_the_plates():
+    params = parameters(100e-15)
+    level = np.array([-0.4, 0.0, 0.4])
+    before_p = 0.75 + level / 2
+    before_n = 0.75 - level / 2
+    capacitance = params.side_capacitance(0.75)
+    after_p = before_p + np.array([4e-15, 1e-15, -2e-15]) / capacitance
+    after_n = before_n + np.array([-3e-15, 1e-15, 5e-15]) / capacitance
+    left_p, left_n = model.decision_charge(params, level, before_p, before_n, after_p, after_n)
+    assert np.allclose(left_p.y, [4e-15, 1e-15, -2e-15], atol=0.01e-15)
+    assert np.allclose(left_n.y, [-3e-15, 1e-15, 5e-15], atol=0.01e-15)
+
+
+def test_decision_charge_counts_once_not_once_a_decision():
+    # +3 fC on P and -3 fC on N left by every decision move the last residue by
+    # 6 / (1.5 x 19.845) = 0.2 LSB, whatever the number of decisions before it.
+    base = parameters(100e-15)
+    flat = Curve(np.array([-1.5, 1.5]), np.full(2, 3e-15))
+    kicked = replace(base, decision_p=flat, decision_n=Curve(flat.x, -flat.y))
+    for level in (-0.9, 0.2, 1.1):
+        _, before = code_of(base, level)
+        _, after = code_of(kicked, level)
+        assert after - before == pytest.approx(0.2, abs=0.02)

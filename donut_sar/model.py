@@ -187,9 +187,9 @@ class Parameters:
     noise_v: float = 0.0
     ron: Curve = None             # sampler on-resistance against input level
     ktc: bool = True              # sampled noise of the top plates, when noise is on
-    hold_p: Curve = None          # charge on the P plate in hold beyond its sweep, against the sampled level
+    hold_p: Curve = None          # P plate's charge beyond its sweep, against the sampled level
     hold_n: Curve = None
-    decision_p: Curve = None      # charge the latest decision leaves on the P plate, against its input
+    decision_p: Curve = None      # charge a decision leaves on the P plate, against its input
     decision_n: Curve = None
     notes: dict = field(default_factory=dict)
 
@@ -233,7 +233,8 @@ class Parameters:
         if hold_corner != corner:
             raise ModelInputError(f"{name}: corner {hold_corner}, the others {corner}")
         if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes >= 1 << BITS)):
-            raise ModelInputError(f"{name}: codes must be whole numbers from 0 to {(1 << BITS) - 1}")
+            raise ModelInputError(f"{name}: codes must be whole numbers from 0 to "
+                                  f"{(1 << BITS) - 1}")
         parameters.hold_p, parameters.hold_n = hold_charge(parameters, level, codes.astype(int),
                                                            top_p, top_n)
 
@@ -270,13 +271,13 @@ class Parameters:
         if self.noise_v > 0:
             lines.append(f"comparator noise {self.noise_v * 1e3:.4f} mV rms ({where}, "
                          "cmp_noise deck)")
-        for name, curve in (("hold charge", self.hold_p), ("decision charge", self.decision_p)):
-            if curve is not None:
-                other = self.hold_n if curve is self.hold_p else self.decision_n
-                values = " / ".join(f"{curve.at(level) * 1e15:+.2f} {other.at(level) * 1e15:+.2f}"
+        for name, plus, minus in (("hold", self.hold_p, self.hold_n),
+                                  ("decision", self.decision_p, self.decision_n)):
+            if plus is not None:
+                values = " / ".join(f"{plus.at(level) * 1e15:+.2f} {minus.at(level) * 1e15:+.2f}"
                                     for level in (-1.4, -0.2, 0.2, 1.4))
-                lines.append(f"{name} P N {values} fC at -1.4 / -0.2 / +0.2 / +1.4 V "
-                             f"({where}, {name.split()[0]} block run)")
+                lines.append(f"{name} charge P N {values} fC at -1.4 / -0.2 / +0.2 / +1.4 V "
+                             f"({where}, {name} block run)")
         if self.ron is not None:
             lines.append(f"sampler on-resistance {self.ron.y.min():.1f} to {self.ron.y.max():.1f} ohm "
                          f"from 0 to {self.ron.x[-1]:.2f} V ({where}, sampler block run)")
@@ -413,8 +414,9 @@ def decision_charge(parameters, level, before_p, before_n, after_p, after_n):
     arrays = draw_arrays(parameters)
     bottoms = bottom_voltage(parameters, np.zeros((len(arrays.p), len(level))))
     curves = []
-    for capacitors, parasitic, before, after in ((arrays.p, parameters.parasitic_p, before_p, after_p),
-                                                 (arrays.n, parameters.parasitic_n, before_n, after_n)):
+    sides = ((arrays.p, parameters.parasitic_p, before_p, after_p),
+             (arrays.n, parameters.parasitic_n, before_n, after_n))
+    for capacitors, parasitic, before, after in sides:
         left = (plate_charge(capacitors, bottoms, parasitic, after)
                 - plate_charge(capacitors, bottoms, parasitic, before))
         curves.append(Curve(level, left))

@@ -233,9 +233,11 @@ def plates_with(params, codes, level, extra_p, extra_n):
     sampled = np.zeros_like(state)
     vin_p, vin_n = 0.75 + level / 2, 0.75 - level / 2
     tops = []
-    for capacitors, parasitic, sign, vin, extra in ((arrays.p, params.parasitic_p, 1, vin_p, extra_p),
-                                                    (arrays.n, params.parasitic_n, -1, vin_n, extra_n)):
-        charge = model.plate_charge(capacitors, model.bottom_voltage(params, sampled), parasitic, vin)
+    sides = ((arrays.p, params.parasitic_p, 1, vin_p, extra_p),
+             (arrays.n, params.parasitic_n, -1, vin_n, extra_n))
+    for capacitors, parasitic, sign, vin, extra in sides:
+        charge = model.plate_charge(capacitors, model.bottom_voltage(params, sampled), parasitic,
+                                    vin)
         tops.append(model.solve_top(charge + extra, capacitors,
                                     model.bottom_voltage(params, sign * state), parasitic, vin))
     return tops

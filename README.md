@@ -46,12 +46,15 @@ runs of the same netlists at the same corner.
 | flow_setup | flow.setup_slack_ns, slow and fast, 5% derate | routed sar_ctrl | 310.08 ns | | | | 0 ns | 310.08 ns |
 | flow_hold | flow.hold_slack_ns, slow and fast, 5% derate | routed sar_ctrl | 0.114 ns | | | | 0 ns | 0.114 ns |
 
-Two rows are missed and stand in signoff/pending. comparator_energy is 463.4 fJ on the extracted
-comparator against 300 fJ (248.1 fJ on the schematic), after the attempts recorded in
-doc/failures.md. model_agreement is 1.027 LSB at typical, at +1.018 V, where the transistor
-code is 862 and the model's unrounded code 863.03. The transistor code carries up to 0.5 LSB of
-its own rounding, and the model's gain at typical is about 0.14% above the transistors'
-(doc/failures.md). The schematic figures of the comparator, with its estimated wire loads, were
+comparator_energy is missed and stands in signoff/pending: 463.4 fJ on the extracted comparator
+against 300 fJ (248.1 fJ on the schematic), after the attempts recorded in doc/failures.md.
+model_agreement missed in that CI run with 1.027 LSB at typical, at +1.018 V, where the transistor
+code is 862 and the model's unrounded code 863.03. The model now takes the charge that the plates
+carry in hold and after each decision from two more block runs (see Model). With them, `signoff sim`
+of adc on commit 017414d gives 0.473, 0.467, 0.752 and 0.814 LSB at typical, slow, fast and
+fast_low (build/adc_typ1 and build/adc_c1, extracted comparator), against 0.779 LSB at typical for
+the sweep-only model on the netlists of commit 5d51b92 (build/adc_typ0). The row is out of
+signoff/pending and waits for the next CI run (doc/failures.md). The schematic figures of the comparator, with its estimated wire loads, were
 0.309, 0.213, 0.378 and 0.403 mV of noise and 3.22 mV of offset sigma (commit 5c289fd).
 
 The power at typical is 1.10 uW of analog power (0.49 uW from VDD, 0.61 uW from VREF, nothing net
@@ -113,7 +116,9 @@ One thread a run, with up to eight runs at once, in the CI run on 7bc5d70:
 |---|---|---|---|---|
 | adc (transient) | 1634 s | 1675 | 1646 | 1701 |
 | adc (block runs for the model) | 164 s | 160 | 168 | 168 |
+| adc (block runs with the hold and decision runs, commit 017414d) | 266 s | 208 | 201 | 214 |
 | sndr (block runs; the model itself takes about a second) | 226 s | 218 | | |
+| sndr (block runs with the hold and decision runs, commit 017414d) | | 288 | | |
 | testmode, two seeds | 1438 and 1463 s | | | |
 | logic | 11.5 s | | | |
 | flow | 224 s | | | |
@@ -192,13 +197,21 @@ The plot is made by scripts/plot_layout.py from build/gds/comparator.gds (`make 
 
 donut_sar/model.py follows the charge on each top plate. At the sampling instant a plate holds
 Q = sum C_i (V_s - VCM) + Q_par(V_s), and after every DAC step the plate settles where
-sum C_i (V - V_b,i) + Q_par(V) = Q, solved by Newton's method for all samples at once. C_i are the
-elements of the cdac subcircuit in the bench's netlist, each built from units of the corner's value,
-and a draw gives every unit its own error from the kit's MIM matching coefficient. Q_par is the rest
-of the plate, the comparator's input pair, the sampler's junctions and the wiring. The comparator
-decides on the plates' difference against its offset, with its noise added at each decision, and the
-elements move as sar_ctrl moves them. The sampled voltage lags the input by the sampler's
-on-resistance at the input's level times the plate's capacitance, and carries kT/C noise.
+sum C_i (V - V_b,i) + Q_par(V) = Q + Q_hold(V_in) + Q_dec(V_d), solved by Newton's method for all
+samples at once. C_i are the elements of the cdac subcircuit in the bench's netlist, each built from
+units of the corner's value, and a draw gives every unit its own error from the kit's MIM matching
+coefficient. Q_par is the rest of the plate, the comparator's input pair, the sampler's junctions and
+the wiring, as one sweep sees it. The comparator decides on the plates' difference against its
+offset, with its noise added at each decision, and the elements move as sar_ctrl moves them. The
+sampled voltage lags the input by the sampler's on-resistance at the input's level times the
+plate's capacitance, and carries kT/C noise.
+
+The sweep cannot give the whole plate. The PMOS input pair of the comparator sits in an n-well on
+its tail node ps, which floats while the comparator is in reset and only discharges through the
+pair, so its voltage in hold depends on the level just sampled (doc/failures.md). Q_hold is the charge that each plate carries beyond the sweep once it has
+left the sampled level V_in, and Q_dec the charge that the latest decision, taken on a difference
+V_d, leaves on it. A decision's charge sits on comparator nodes that the next decision sets again,
+so the decisions replace each other's charge rather than add up.
 
 Every parameter comes from block runs at the bench's own corner, which benches/block_runs.py makes
 through the corner's models and the bench's netlist, so no figure is carried across corners:
@@ -207,15 +220,25 @@ through the corner's models and the bench's netlist, so no figure is carried acr
 |---|---|
 | top plate's charge against voltage, both plates | both plates forced in a slow ramp up and down, mirrored about VCM, in the whole macro with the samplers open, the comparator in reset and every element on VCM |
 | unit capacitor and edge growth | one 3 um and one 6 um cap_mim_m3_1 on the same ramp |
+| hold charge Q_hold, 13 levels from -1.45 to +1.45 V | the plates, samplers and comparator of sar_analog without the drivers, the bottom plates on sources; each level follows one decision, is sampled with the frame's timing, and its bottom plates go straight to the final state of the code that the sweep alone gives it; the plates are read where the second decision would come, with the comparator in reset |
+| decision charge Q_dec, 11 levels from -1.4 to +1.4 V | the same blocks with every bottom plate on VCM; each level is sampled and decided once at the MSB's time, and the plates are read before that decision and one clock period later |
 | comparator offset | benches/cmp_offset.sp on the bench's comparator |
 | comparator noise | benches/cmp_noise.sp and donut_sar/noise.py |
 | sampler on-resistance against input | one sampler with 1 mV across it, a fresh sample at 16 levels from 0 to 1.5 V |
 
-adc and sndr print each parameter with the corner and run it came from. adc compares the model's
-unrounded code with the transistor code at each of its eight levels. The unrounded code is the
-integer code less its last bit, plus one half, plus the residue before the last decision over one
-unit's differential step, so it rounds to the code. The model leaves out the sampler's injection,
-the DAC's settling and the charge that the comparator's decisions move on the floating plates.
+The model turns the plates' voltages of the two new runs into charge with its own plate equation,
+so Q_hold and Q_dec follow the corner's sweep and unit. adc and sndr print each parameter with the
+corner and run it came from. adc compares the model's unrounded code with the transistor code at
+each of its eight levels. The unrounded code is the integer code less its last bit, plus one half,
+plus the residue before the last decision over one unit's differential step, so it rounds to the
+code. The model leaves out the DAC's settling.
+
+`make static` checks the plate terms against the whole macro outside CI (benches/static.py, a
+command bench of benches/ranges.toml at typical). The macro, with its drivers and with sources in
+place of the logic, samples the eight levels of adc and ±1.4 V with the same timing as the hold run,
+goes straight to the final DAC state of the model's code for each, and keeps the comparator in
+reset. It prints the model's residue less the macro's at each level (static_diff_K_lsb) and the
+worst of the two at ±1.4 V (static_agree_1v4_lsb), which must stay within 0.1 LSB.
 
 ## Logic and flow
 
@@ -248,6 +271,7 @@ make mc             # comparator offset over 40 seeds, test-mode read-out over t
 make crossings      # block benches at the four corners and four crossings, then doc/crossings.md
 make tester SEED=3  # test-mode offset read-out of the macro, two mismatch draws from seed 3
 make model          # the model's unit tests
+make static         # the model's residue against the whole macro's in the same DAC state, typical
 make sndr           # sndr at slow and typical, then at slow with the comparator noise at 1.0 mV
 make logic          # self-checking testbench and reset test of sar_ctrl in Icarus
 make flow           # sar_ctrl through the stock OpenROAD flow into build/flow
@@ -312,13 +336,11 @@ comparator at all four corners, the model gives the SNDR and is compared with th
 every corner, the logic has its self-checking testbench, reset test and routed flow, and each of the
 four planted faults turns its item from pass to fail. The drawn comparator passes DRC, LVS and its
 noise row (SIGNOFF PASS on signoff/comparator.toml). The sign-off run of signoff/donut_sar.toml ends
-in SIGNOFF OPEN, so the macro is not signed off. signoff/pending, which CI prints, holds the two
-missed rows:
-
-- comparator_energy, 463.4 fJ on the extracted comparator against 300 fJ, out of reach of the
-  layout style after the three recorded attempts in doc/failures.md;
-- model_agreement, 1.027 LSB at typical against 1 LSB, with the checks made so far in
-  doc/failures.md.
+in SIGNOFF OPEN, so the macro is not signed off. signoff/pending, which CI prints, holds the missed
+row comparator_energy, 463.4 fJ on the extracted comparator against 300 fJ, out of reach of the
+layout style after the three recorded attempts in doc/failures.md. model_agreement, missed in that
+run at typical with 1.027 LSB, is within 1 LSB at every corner in the runs of commit 017414d
+(0.814 LSB at worst, fast_low) and has not yet been through CI.
 
 Design failures met so far, with their causes and fixes, are in doc/failures.md, the review of the
 plan is in doc/design_review.rst, and doc/datasheet.md is written by `make datasheet` from the

@@ -282,7 +282,7 @@ budget line of sar_ctrl. The rest is the registers' own clock power (about 2 uW)
 flow adds and the wire capacitance, so the budget line would need fewer or gated registers. The
 macro stays far inside the 25 uW row.
 
-## Model codes against the transistor codes at typical (open)
+## Model codes against the transistor codes at typical
 
 adc runs the model with noise off on its eight levels and prints the unrounded model code minus the
 transistor code at each level. On commit 2564fc1 (`signoff sim` of adc at the four corners, extracted
@@ -307,5 +307,90 @@ Three checks were run to find the cause, none of which is yet a fix:
   fF and was not used.
 With the precharge row of the comparator redrawn, the CI run of commit 7bc5d70 gave 1.027 LSB at
 typical (again at +1.018 V) and 0.641, 0.630 and 0.618 LSB at the other corners. The row stays in
-signoff/pending with that figure. It has one recorded attempt at a fix, the model as built, so it is
-not yet shown out of reach.
+signoff/pending with that figure. That was the first recorded attempt, the model as built.
+
+### Cause
+
+The PMOS input pair of the comparator sits in its own n-well on its tail node ps. While the
+comparator is in reset the tail switch is off, so ps floats. It discharges through the pair towards
+the lower gate plus a threshold and has nothing to charge it up again, so its voltage in hold is set
+by the level just sampled. The pair's gate capacitance to that well couples each plate to it, in
+accumulation on one side and near inversion on the other. The sweep of the top-plate charge sees ps
+only along its own ramp, so no single curve from it holds for every sampled level. In a one-off deck
+of the plates, samplers and comparator at typical (build/scratch/p14c, p04c and m14a, on the
+netlists of commit 5d51b92, not a bench), ps sat at 0.12 V after a sample of +1.4 V and at 0.70 V
+after +0.4 V, and one decision took it to 0.91 V. The final residue then differed from the
+sweep-only model by -0.40 LSB at +1.4 V and -0.31 LSB at +0.4 V, which is the static part found
+above. The decision moved both plates by 1.69 mV and their difference by under 1 uV, and three
+decisions left the plates where one did, because every decision sets ps again and the plates near
+VCM sit symmetrically about it. We did not see the 0.15 to 0.6 LSB that the clocked check above
+found on the macro.
+
+### Fix
+
+The model takes two more terms from block runs of the plates, samplers and comparator of
+sar_analog without its drivers, with the bottom plates on sources (benches/block_runs.py). Both runs
+follow the frame's timing at the corner, and each level comes after one decision, as at the end of
+the frame before it. The model turns the plates' voltages into charge with its own plate equation.
+
+| term | block run | use in the model |
+|---|---|---|
+| hold charge, 13 levels from -1.45 to +1.45 V | sample the level, set the bottom plates straight to the final state of the code that the sweep alone gives, keep the comparator in reset, read the plates where the second decision would come | charge each plate carries beyond its sweep, against the sampled level, from the first DAC step on |
+| decision charge, 11 levels from -1.4 to +1.4 V | sample the level with every bottom plate on VCM, decide once at the MSB's time, read the plates before the decision and one clock period later | charge the latest decision leaves on each plate, against its input, in place of the one before |
+
+At typical the hold charge is -7.26 fC on P and +2.39 fC on N at +1.4 V, and +2.35 and -7.12 fC at
+-1.4 V, which is 0.30 LSB at ±1.45 V and 0.52 LSB at ±1.0 V towards mid-scale. The decision charge
+is +4.05 and +1.39 fC at +1.4 V (0.09 LSB) and 0.72 fC on both plates at 0 V (build/adc_typ1,
+commit 017414d, extracted comparator). The two decks add about 104 s of CPU to adc's block runs at
+typical (cpu_blocks_s 266.2 s in build/adc_typ1 against 161.9 s in build/adc_typ0) and 40 to 50 s
+at the other corners (208.3, 200.5 and 214.2 s in build/adc_c1 against 160 to 168 s in the CI run
+of commit 7bc5d70).
+
+The static conversion is now `make static` (benches/static.py). The macro, with its drivers and with
+sources in place of the logic, samples the eight levels of adc and ±1.4 V with the hold run's timing,
+goes straight to the final DAC state of the model's code, which at the eight levels is the transistor
+code of build/adc_typ0, and keeps the comparator in reset. On commit 017414d at typical
+(build/static_typ0, extracted comparator) the model's residue is within 0.020 LSB of the macro's at
+every level, and 0.020 LSB at ±1.4 V, against 0.343 LSB for the sweep alone:
+
+| level (mV) | code | macro residue (LSB) | model | sweep alone |
+|---|---|---|---|---|
+| -1425.00 | 20 | -0.719 | -0.730 | -1.037 |
+| -1400.00 | 28 | -0.075 | -0.095 | -0.413 |
+| -1017.86 | 160 | -0.053 | -0.067 | -0.551 |
+| -610.71 | 301 | +0.418 | +0.412 | -0.004 |
+| -203.57 | 441 | +0.815 | +0.813 | +0.644 |
+| +203.57 | 582 | -0.816 | -0.814 | -0.646 |
+| +610.71 | 722 | -0.422 | -0.414 | +0.006 |
+| +1017.86 | 863 | +0.042 | +0.053 | +0.561 |
+| +1400.00 | 995 | +0.077 | +0.095 | +0.420 |
+| +1425.00 | 1003 | +0.724 | +0.733 | +1.045 |
+
+model_agree_lsb, the model's unrounded code against the transistor's integer code, worst of the
+eight levels of adc (model against extracted comparator):
+
+| run | typical | slow | fast | fast_low |
+|---|---|---|---|---|
+| sweep alone, commit 5d51b92 | 0.779 | 0.811 | 0.825 | 0.912 |
+| hold and decision terms, commit 017414d | 0.473 | 0.467 | 0.752 | 0.814 |
+
+The typical figure before is build/adc_typ0. The other figures before were not run on commit 5d51b92;
+they are the sweep-alone model on the sampled levels and codes of build/adc_c1, which is the same
+model as adc_typ0 ran and gives its figures there to the last digit. The figures after are
+build/adc_typ1 and build/adc_c1. Each level's difference, in LSB from -95% to +95%:
+
+| corner | -1425 | -1018 | -611 | -204 | +204 | +611 | +1018 | +1425 mV |
+|---|---|---|---|---|---|---|---|---|
+| typical, sweep alone | -0.779 | -0.355 | -0.696 | +0.074 | -0.141 | +0.672 | +0.256 | +0.723 |
+| typical, with the terms | -0.473 | +0.128 | -0.280 | +0.243 | -0.310 | +0.252 | -0.252 | +0.411 |
+| slow, sweep alone | -0.811 | -0.509 | -0.178 | +0.227 | -0.288 | +0.148 | +0.443 | +0.757 |
+| slow, with the terms | -0.467 | -0.051 | +0.228 | +0.394 | -0.455 | -0.265 | -0.068 | +0.406 |
+| fast, sweep alone | -0.544 | +0.264 | +0.106 | +0.045 | -0.066 | +0.825 | +0.706 | +0.661 |
+| fast, with the terms | -0.603 | +0.317 | +0.177 | +0.080 | -0.103 | +0.752 | +0.649 | +0.724 |
+| fast_low, sweep alone | -0.429 | -0.700 | -0.912 | +0.018 | -0.005 | -0.160 | +0.602 | +0.442 |
+| fast_low, with the terms | -0.499 | -0.644 | -0.814 | +0.065 | -0.053 | -0.262 | +0.533 | +0.514 |
+
+sndr at slow on commit 017414d gives 60.357 dB (build/sndr_slow1, 60.37 dB in the CI run of
+7bc5d70). On copies of the same commit with each circuit fault applied it gives 49.76 dB with
+cdac_missing_unit (build/scratch/fault_cdac/build/sndr_fault) and 47.85 dB with
+sampler_small_boost (build/scratch/fault_sampler/build/sndr_fault), both below the 55 dB row.

@@ -394,3 +394,16 @@ sndr at slow on commit 017414d gives 60.357 dB (build/sndr_slow1, 60.37 dB in th
 7bc5d70). On copies of the same commit with each circuit fault applied it gives 49.76 dB with
 cdac_missing_unit (build/scratch/fault_cdac/build/sndr_fault) and 47.85 dB with
 sampler_small_boost (build/scratch/fault_sampler/build/sndr_fault), both below the 55 dB row.
+
+At fast and fast_low the worst differences, 0.752 and 0.814 LSB, are 0.25 to 0.31 LSB beyond the
+transistor code's own rounding. The static conversion at fast_low (benches/static.py through a
+copy of signoff/donut_sar.toml with the static bench added, since benches/ranges.toml has no
+fast_low corner; build/static_fl, commit 4c21ef4, extracted comparator) puts the model within
+0.068 LSB of the macro at every level and 0.064 LSB at ±1.4 V, against 0.127 LSB for the sweep
+alone. Reading the hold run's plates at the time of the last decision instead of the second moved
+the hold charge at fast_low by up to 6 fC, nearly all of it common to both plates, and the worst
+difference of build/adc_c1 by 0.002 LSB (a one-off variant of the hold run in
+build/scratch/late_fast_low_8.0, not a bench). So the rest at the fast corners is not in the hold
+state. It comes from the conversion's own dynamics, which neither block run sees: the DAC steps in
+the shorter high phase of the 55% duty cycle, or the decisions on the macro with its drivers. We
+did not run a check that separates the two.

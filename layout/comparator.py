@@ -108,6 +108,22 @@ def bridge(canvas, lower, upper, index):
     canvas.box("poly", x0, lower.top, x1, upper.bottom)
 
 
+def crossed_tracks(canvas, upper, lower, a_left, a_right, b_left, b_right):
+    """Net a runs on the upper track left of the axis and the lower one right of it, over a met3
+    jumper; net b runs on the lower track left and the upper one right, through a met1 jog."""
+    left, right, jog = -350, 950, 300
+    hline(canvas, "met1", a_left, left + 160, upper, 230)
+    for x, y in ((left, upper), (right, lower)):
+        via(canvas, x, y)
+        via2(canvas, x, y)
+    hline(canvas, "met3", left - 165, right + 165, upper, 330)
+    vline(canvas, "met3", right, lower - 165, upper + 165, 330)
+    hline(canvas, "met1", right - 160, a_right, lower, 230)
+    hline(canvas, "met1", b_left, jog + 115, lower, 230)
+    vline(canvas, "met1", jog, lower - 115, upper + 115, 230)
+    hline(canvas, "met1", jog - 115, b_right, upper, 230)
+
+
 def draw(canvas):
     c = canvas
 
@@ -116,7 +132,7 @@ def draw(canvas):
     # axis stay far from both alike.
     xp_x, xn_x = -7600, 7600
     inp_x, inn_x = -3100, 3100
-    bundle = {"phase": -1360, "rstg": -860, "oneway": -400, "clk": 500, "onewayb": 1060}
+    bundle = {"phase": -1360, "rstg": -860, "oneway": 1400, "clk": 500, "onewayb": 1060}
 
     # PMOS CROSS-QUAD
     # Rows a (upper) and b (lower) hold the halves A B and B A, so each device's centroid is the
@@ -131,19 +147,20 @@ def draw(canvas):
     pad_a = row_a.pads[0][1]
     pad_b = row_b.pads[0][1]
 
-    # xp on the upper track, xn on the lower; the second row's xp reaches over with a jog
-    upper, lower = 1700, 1330
-    li_to(c, r[2], upper - 85, 1800)
-    li_to(c, r[2], 1000, lower + 85)
-    li_to(c, r[4], lower - 85, 1800)
-    c.box("li", r[4] - 85, 800, r[4] + 485, 970)
-    li_to(c, r[4] + 400, 800, upper + 85)
-    for x, y in ((r[2], upper), (r[4] + 400, upper), (r[2], lower), (r[4], lower)):
-        mcon(c, x, y, pad=False)
-    hline(c, "met1", xp_x - 160, r[4] + 545, upper, 230)
-    hline(c, "met1", r[2] - 145, xn_x + 160, lower, 230)
+    # xp takes the upper track on the left and the lower one on the right, xn the other two, so
+    # each node's wiring is the mirror image of the other's. They change sides at the axis, xp
+    # over a met3 jumper and xn through a met1 jog.
+    upper, lower = 1700, 1300
+    li_to(c, r[2], upper - 85, 2300)
+    li_to(c, r[2], 500, lower + 85)
+    li_to(c, r[4], upper - 85, 2300)
+    li_to(c, r[4], 500, lower + 85)
+    for x in (r[2], r[4]):
+        for y in (upper, lower):
+            mcon(c, x, y, pad=False)
+    crossed_tracks(c, upper, lower, xp_x - 160, r[4] + 145, r[2] - 145, xn_x + 160)
     via(c, xp_x, upper)
-    via(c, xn_x, lower)
+    via(c, xn_x, upper)
 
     # ps joins the rows, ties the dummies and their outer regions
     for x in (r[1], r[3], r[5]):
@@ -186,9 +203,12 @@ def draw(canvas):
     for name, index in (("phase", 0), ("rstg", 1)):
         stack_via(c, *tail.pads[index])
     x, y = tail.pads[2]
-    mcon(c, x, y)
-    hline(c, "met1", bundle["oneway"] - 160, x + 145, y, 290)
-    via(c, bundle["oneway"], y)
+    stack_via(c, x, y)
+    oneway_jog = 4300
+    via(c, x, oneway_jog)
+    vline(c, "met2", x, oneway_jog, y, 200)
+    hline(c, "met1", x - 160, bundle["oneway"] + 160, oneway_jog, 230)
+    via(c, bundle["oneway"], oneway_jog)
 
     precharge_p = transistor(c, "pfet_01v8", xp_x - 145, tail_y, 420, gates("XPP"), ["xp", "pre"], pads="top")
     precharge_n = transistor(c, "pfet_01v8", xn_x - 1010, tail_y, 420, gates("XPN"), ["pre", "xn"], pads="top")
@@ -243,17 +263,16 @@ def draw(canvas):
     pad_d = row_d.pads[0][1]
     c_middle, d_middle = row_c_y + nw // 2, row_d_y + nw // 2
     d_top = row_d_y + nw
-    upper, lower = d_top + 700, d_top + 330
+    upper, lower = d_top + 700, d_top + 300
     li_to(c, r[1], upper - 85, c_middle)
     li_to(c, r[1], d_middle, lower + 85)
-    li_to(c, r[3], lower - 85, c_middle)
-    c.box("li", r[3] - 85, d_top - 200, r[3] + 485, d_top - 30)
-    li_to(c, r[3] + 400, d_top - 200, upper + 85)
-    for x, y in ((r[1], upper), (r[3] + 400, upper), (r[1], lower), (r[3], lower)):
-        mcon(c, x, y, pad=False)
-    hline(c, "met1", r[1] - 145, xn_x + 160, upper, 230)
-    hline(c, "met1", xp_x - 160, r[3] + 145, lower, 230)
-    via(c, xn_x, upper)
+    li_to(c, r[3], upper - 85, c_middle)
+    li_to(c, r[3], d_middle, lower + 85)
+    for x in (r[1], r[3]):
+        for y in (upper, lower):
+            mcon(c, x, y, pad=False)
+    crossed_tracks(c, upper, lower, r[1] - 145, xn_x + 160, xp_x - 160, r[3] + 145)
+    via(c, xn_x, lower)
     via(c, xp_x, lower)
     for x in (r[0], r[2], r[4]):
         li_to(c, x, d_middle, c_middle)
@@ -315,7 +334,7 @@ def draw(canvas):
     track1, track2 = -6815, -7195
     vdd_y = -8700
     tap(c, "p", -7000, vss_y - 205, -300, vss_y + 205)
-    tap(c, "p", 300, vss_y - 205, 6600, vss_y + 205)
+    tap(c, "p", 300, vss_y - 205, 7000, vss_y + 205)
     for x in (-5020, 5020):
         li_to(c, x, row_d_y + 100, vss_y)
     tap(c, "n", -6300, vdd_y - 205, 6600, vdd_y + 205, rail=True)
@@ -341,7 +360,7 @@ def draw(canvas):
     ph_n = transistor(c, "nfet_01v8", -4225, n_y, 420, gates("XPH5", "XPH7", "XPH8"),
                       ["phaseb", "ph3", "vss", "ph3"], pads="top")
     ph_p = transistor(c, "pfet_01v8", -4225, p_y, 420, gates("XPH1", "XPH3", "XPH4", "XDL"),
-                      ["vdd", "phaseb", "-", None, "vdd"], pads=[None, "bottom", None, None])
+                      ["vdd", "phaseb", "-", None, "vdd"], pads=None)
     for i in range(3):
         bridge(c, ph_p, ph_n, i)
     up(ph_n.regions[2])
@@ -379,7 +398,22 @@ def draw(canvas):
     li_to(c, nor_n.regions[0], n_mid, track1)
     hline(c, "li", nor_n.regions[0] - 85, nor_n.regions[2] + 85, track1, 170)
     rstg_x = nor_n.regions[2]
-    stack_via(c, rstg_x, -7005)
+
+    # preamp reset at the ends of the row, beside the preamp columns; rstg reaches their gates
+    # through poly contacts in the gap
+    reset_low = -6900
+    reset_p = transistor(c, "nfet_01v8", -7630, n_y, 420, gates("XRP"), ["xp", "vss"], pads=None)
+    reset_n = transistor(c, "nfet_01v8", 6620, n_y, 420, gates("XRN"), ["vss", "xn"], pads=None)
+    for reset, drain, vss_region, column in ((reset_p, 0, 1, xp_x), (reset_n, 1, 0, xn_x)):
+        up(reset.regions[vss_region])
+        mcon(c, reset.regions[drain], n_mid)
+        via(c, column, n_mid)
+        hline(c, "met1", min(column, reset.regions[drain]) - 145, max(column, reset.regions[drain]) + 145, n_mid, 260)
+        gx = reset.gate_x(0)
+        c.box("poly", gx - 75, reset_low, gx + 75, n_y)
+        gap_pad(c, gx, reset_low)
+        stack_via(c, gx, reset_low)
+        via2(c, gx, reset_low)
 
     # mode inverter
     mode_n = transistor(c, "nfet_01v8", 5340, n_y, 420, gates("XOI2"), ["onewayb", "vss"], pads="top")
@@ -389,7 +423,6 @@ def draw(canvas):
     down(mode_p.regions[1])
     li_to(c, mode_n.regions[0], n_mid, p_mid)
     onewayb_x = mode_n.regions[0]
-    stack_via(c, onewayb_x, -7005)
 
     # inputs
     clk_pads = [ph_n.pads[0], nor_n.pads[0]]
@@ -406,18 +439,14 @@ def draw(canvas):
     via(c, bundle["clk"], clk_y)
     via(c, bundle["oneway"], oneway_y)
 
-    # phase: to XPH3/XPH7 below the PMOS row, to XMTS2 above the NMOS row
-    phase_x = bundle["phase"]
-    phase_low = ph_p.pads[1][1]
-    li_to(c, inv_p.regions[0], p_mid, phase_low)
-    mcon(c, inv_p.regions[0], phase_low)
-    mcon(c, ph_p.pads[1][0], phase_low)
-    hline(c, "met1", inv_p.regions[0] - 145, phase_x + 160, phase_low, 230)
-    via(c, phase_x, phase_low)
-    x, y = tail_n.pads[0]
-    stack_via(c, x, y)
-    via(c, phase_x, y)
-    hline(c, "met2", phase_x, x, y, 200)
+    # phase on met3 over the pads, from the inverter to XPH3/XPH7, XMTS2 and the tail
+    pad_y = ph_n.pads[1][1]
+    li_to(c, inv_n.regions[0], n_mid, pad_y)
+    for x in (inv_n.regions[0], ph_n.pads[1][0], tail_n.pads[0][0]):
+        stack_via(c, x, pad_y)
+        via2(c, x, pad_y)
+    hline(c, "met3", inv_n.regions[0] - 165, tail_n.pads[0][0] + 165, pad_y, 300)
+
     # phaseb leaves the gap on met1 and runs down the axis to the latch reset
     phaseb_track_end = ph_p.regions[1]
     mcon(c, phaseb_track_end, track2, pad=False)
@@ -456,7 +485,7 @@ def draw(canvas):
     for x in (strip.regions[0], left.regions[0], right.regions[1]):
         li_to(c, x, lt_y, p_mid if x != strip.regions[0] else xlt_y + 210)
         mcon(c, x, lt_y, pad=False)
-    hline(c, "met1", strip.regions[0] - 145, right.regions[1] + 145, lt_y, 230)
+    hline(c, "met1", strip.regions[0] - 145, -strip.regions[0] + 145, lt_y, 230)
 
     # drains: lp on the left, ln on the right, each straight down and along the lower track
     low_track = -11850
@@ -491,22 +520,18 @@ def draw(canvas):
     vss_low = -13700
     detector_p = transistor(c, "nfet_01v8", -4245, ln_y, 840, gates("XDP1", "XDP2"), ["ph3", None, "vss"], pads="bottom")
     detector_n = transistor(c, "nfet_01v8", 2735, ln_y, 840, gates("XDN2", "XDN1"), ["vss", None, "ph3"], pads="bottom")
-    reset_p = transistor(c, "nfet_01v8", -5525, ln_y, 420, gates("XRP"), ["xp", "vss"], pads="top")
-    reset_n = transistor(c, "nfet_01v8", 4515, ln_y, 420, gates("XRN"), ["vss", "xn"], pads="top")
     tap(c, "p", -7000, vss_low - 205, 7000, vss_low + 205, rail=True)
     for x in core.regions[1::2]:
         li_to(c, x, n_mid_l, vss_low)
-    for x in (detector_p.regions[2], detector_n.regions[0], reset_p.regions[1], reset_n.regions[0]):
+    for x in (detector_p.regions[2], detector_n.regions[0]):
         li_to(c, x, ln_y + 210, vss_low)
 
-    for sign, column, detector, reset, latch_pad in (
-            (-1, xp_x, detector_p, reset_p, core.pads[0]), (1, xn_x, detector_n, reset_n, core.pads[5])):
+    for sign, column, detector, latch_pad in (
+            (-1, xp_x, detector_p, core.pads[0]), (1, xn_x, detector_n, core.pads[5])):
         gate_pads = [pad[0] for pad in detector.pads] + [latch_pad[0]]
-        drain = reset.regions[0] if sign < 0 else reset.regions[1]
-        li_to(c, drain, ln_y + 210, bottom_pad)
-        for x in gate_pads + [drain]:
+        for x in gate_pads:
             mcon(c, x, bottom_pad, pad=False)
-        far = min(gate_pads + [drain]) if sign > 0 else max(gate_pads + [drain])
+        far = min(gate_pads) if sign > 0 else max(gate_pads)
         hline(c, "met1", min(column, far) - 160, max(column, far) + 160, bottom_pad, 230)
         via(c, column, bottom_pad)
 
@@ -532,17 +557,6 @@ def draw(canvas):
     hline(c, "met1", x - 160, ph_n.regions[1] + 145, track1, 230)
     x = detector_n.regions[2]
     vline(c, "met2", x, ln_y + 420, ph3_cross, 200)
-
-    # rstg down to XRN, across on met3 to XRP
-    for reset in (reset_p, reset_n):
-        stack_via(c, *reset.pads[0])
-    vline(c, "met2", rstg_x, reset_n.pads[0][1], -7005, 200)
-    c.box("met2", min(rstg_x, reset_n.pads[0][0]) - 100, reset_n.pads[0][1] - 100,
-          max(rstg_x, reset_n.pads[0][0]) + 100, reset_n.pads[0][1] + 100)
-    via2(c, rstg_x, rstg_cross)
-    via2(c, reset_p.pads[0][0], rstg_cross)
-    c.box("met3", reset_p.pads[0][0] - 165, rstg_cross - 150, rstg_x + 165, rstg_cross + 150)
-    vline(c, "met2", reset_p.pads[0][0], reset_p.pads[0][1], rstg_cross, 200)
 
     # preamp columns, from the precharge devices to the latch inputs
     for x in (xp_x, xn_x):
@@ -630,32 +644,30 @@ def draw(canvas):
     # SUPPLY STRAPS
     # The tap strip under the logic is li only, so the clock tracks can cross it; it is tied to the
     # latch's vss rail at both ends. vdd rails are tied on the left.
-    for x in (-6800, 6450):
+    for x in (-6300, 6300):
         mcon(c, x, vss_y)
         via(c, x, vss_y)
         via(c, x, vss_low)
         vline(c, "met2", x, vss_low, vss_y, 260)
-    via(c, -6150, vdd_y)
-    via(c, -6150, vdd_low)
-    vline(c, "met2", -6150, vdd_low, vdd_y, 260)
+    via(c, -5800, vdd_y)
+    via(c, -5800, vdd_low)
+    vline(c, "met2", -5800, vdd_low, vdd_y, 260)
 
     # BUNDLE
     # phase, rstg, oneway, clk and onewayb rise from the logic to the tail and precharge.
     tail_pad_y = tail.pads[0][1]
-    vline(c, "met2", bundle["phase"], phase_low, tail_n.pads[0][1], 200)
-    via2(c, bundle["phase"], tail_n.pads[0][1])
     via2(c, bundle["phase"], tail_pad_y)
     vline(c, "met3", bundle["phase"], tail_n.pads[0][1], tail_pad_y, 300)
-    vline(c, "met2", bundle["oneway"], oneway_y, tail_pad_y, 200)
+    vline(c, "met2", bundle["oneway"], oneway_y, oneway_jog, 200)
     vline(c, "met2", bundle["clk"], clk_y, clk_y_top, 200)
-    jog = 4300
-    via2(c, rstg_x, -7005)
-    via2(c, rstg_x, jog)
-    vline(c, "met3", rstg_x, -7005, jog, 300)
-    via(c, rstg_x, jog)
-    hline(c, "met1", tail.pads[1][0] - 160, rstg_x + 160, jog, 230)
-    via(c, tail.pads[1][0], jog)
-    vline(c, "met2", tail.pads[1][0], jog, tail_pad_y, 200)
+    # rstg crosses the logic on met3 and rises at XMTC's own x, between phase and oneway
+    stack_via(c, nor_n.regions[0], track1)
+    via2(c, nor_n.regions[0], track1)
+    rstg_up = tail.pads[1][0]
+    c.box("met3", reset_p.gate_x(0) - 165, reset_low - 150, reset_n.gate_x(0) + 165, track1 + 150)
+    via2(c, rstg_up, track1)
+    vline(c, "met2", rstg_up, track1, tail_pad_y, 200)
+    stack_via(c, onewayb_x, -7005)
     vline(c, "met2", onewayb_x, -7005, tail_pad_y, 200)
     via(c, onewayb_x, tail_pad_y)
     hline(c, "met1", mode.pads[0][0] - 160, onewayb_x + 160, tail_pad_y, 230)

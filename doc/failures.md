@@ -202,6 +202,63 @@ the PMOS diffusion, nets joined on li1 inside the pair), preamp nodes that do no
 between the pairs and the latch, and a smaller ps well, or a netlist with lighter switching nodes.
 The row stays in signoff/pending with its best figure.
 
+### Hand-drawn comparator
+
+layout/comparator.py now places each device and draws each wire at its own coordinates, with no
+row placer or router. The cross-quads sit on the axis, the PMOS pair in a well of 46 um2 on ps. The
+xp and xn tracks change sides at the axis (xp over a met3 jumper, xn through a met1 jog), so each
+node's wiring is the mirror image of the other's. The logic is one row of standard-cell pairs under
+the NMOS quad, and the latch, detector and output stages are mirrored below it. The cell is
+15.9 um x 26.5 um (420 um2 against 1069 um2). Every figure below is from the extracted layout.
+
+| run | drawing | energy at typical | note |
+|---|---|---|---|
+| build/e_before | 5d51b92, row placer | 409.2 fJ | rdy gate already removed |
+| build/e_a1 | 0f18ea7, first hand drawing | 303.7 fJ | tail and precharge above the PMOS quad |
+| build/e_a2 | phase on met3 over the logic pads, ph3 and rstg crossings apart | 297.8 fJ | |
+| build/e_a3 | mirrored xp/xn tracks, XRP and XRN beside the columns in the logic row | 296.7 fJ | failed_checks 0, preamp_late_pct 1.24 |
+
+The 270 fJ goal is not reached. The drawing carries 34.8 fF of rail-to-rail equivalent wiring
+against 79.8 fF before (scripts/wiring_table.py, swings below), and four logic nets stay above
+2 fF: rstg 5.35, phase 3.99, phaseb 3.51 and ph3 2.93 fF. rstg and phase run from the logic row
+under the NMOS quad to the tail switches above the PMOS quad (about 12 um each), and rstg also spans
+the row to the two reset devices. Moving the tail switches between the quads, next to the logic,
+would shorten both by about 8 um. That was not tried.
+
+Mirror symmetry, from the same extraction: xp and xn carry 7.21 and 7.30 fF, lp and ln 2.14 fF
+each. Coupling differences of 0.02 fF or more remain from clk to xp/xn (0.033), ns to xp/xn
+(0.024), lt to lp/ln (0.044) and phaseb to lp/ln (0.046). lp's and ln's cross connections in the
+latch lie at two heights, so lt above favours ln and phaseb below favours lp. A version with each
+cross connection half on each height (lp over a met3 jumper) added 0.23 fF to lp and was dropped.
+
+cmp_noise on this drawing (signoff run of signoff/comparator.toml, build/signoff/comparator) gave
+0.258 to 0.596 mV over the four corners, 0.596 mV at fast_low.
+
+Wiring before (5d51b92) and after, each net's sum of extracted wiring capacitors and its swing
+over VDD. Logic nets swing rail to rail; the preamp and tail nodes were read peak to peak from a
+transient of the cmp_energy deck at typical, bidirectional mode, on the extraction of 0f18ea7
+(build/swing).
+
+| net | swing | before fF | after fF |
+|---|---|---|---|
+| ps | 0.22 | 20.92 | 11.22 |
+| xn | 0.54 | 8.36 | 7.30 |
+| xp | 0.54 | 8.18 | 7.21 |
+| rstg | 1.00 | 7.29 | 5.35 |
+| phase | 1.00 | 5.68 | 3.99 |
+| phaseb | 1.00 | 8.76 | 3.51 |
+| ph3 | 0.65 | 5.69 | 2.93 |
+| ns | 0.16 | 9.35 | 2.39 |
+| lp | 1.00 | 6.80 | 2.14 |
+| ln | 1.00 | 6.93 | 2.14 |
+| pre | 0.19 | 2.20 | 1.80 |
+| lt | 0.66 | 3.19 | 1.67 |
+| q | 1.00 | 7.03 | 0.88 |
+| qb | 1.00 | 7.22 | 0.87 |
+| lpb | 1.00 | 4.32 | 0.81 |
+| lnb | 1.00 | 3.81 | 0.81 |
+| pt | 0.33 | 0.01 | 0.45 |
+
 ## Systematic offset from unequal preamp node wiring
 
 On the first drawn comparator, cmp_energy decided +1 mV wrong in both modes. xp and xn had 11.5 and

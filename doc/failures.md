@@ -172,7 +172,7 @@ gives 3.22 mV over 40 seeds (2.80 mV before). A longer output-inverter limiter a
 seemed to save 30 fJ more, but only because the 0 V decision stopped toggling q, so they were
 not taken.
 
-## Drawn comparator draws 463 fJ a decision (open)
+## Drawn comparator draws 463 fJ a decision (row met, 270 fJ goal open)
 
 The first drawn comparator (layout/comparator.py) passes DRC and LVS, but cmp_energy on its extracted
 netlist gives 463 fJ at typical, against 248 fJ on the schematic with its estimated wire loads and the
@@ -201,6 +201,28 @@ switching wiring. It needs the logic drawn as true standard-cell pairs (poly sha
 the PMOS diffusion, nets joined on li1 inside the pair), preamp nodes that do not climb every row
 between the pairs and the latch, and a smaller ps well, or a netlist with lighter switching nodes.
 The row stays in signoff/pending with its best figure.
+
+### Noise window and the rdy gate
+
+cmp_noise first ended its NMOS window at the largest split before rdy rose, so any load on the
+output stages moved the estimate. It now ends at the first latch node (lp or ln) to cross VDD/2,
+inside the regenerative latch. On the drawing of f573e56, extracted, the shift was (old window, then
+new, `signoff sim` of cmp_noise in build/noise_rdy_window and build/noise_rdy_window2 at f573e56,
+and in build/noise_latch_rdy at 857ec61):
+
+| corner | rdy edge | first latch node |
+|---|---|---|
+| typical | 0.4051 mV | 0.4054 mV |
+| slow | 0.2778 mV | 0.2781 mV |
+| fast | 0.5209 mV | 0.5212 mV |
+| fast_low | 0.7672 mV | 0.6968 mV |
+
+Only fast_low moves, where the output stages are slowest against the latch. The rdy gate was then
+taken out of the comparator, since no block of the macro reads it. The same row placer redrew the
+cell without it (commit 5d51b92), and cmp_energy at typical fell from 463.4 fJ to 409.2 fJ
+(build/energy_nordy_old), with cmp_noise at 0.406, 0.279, 0.521 and 0.801 mV at the four corners
+(signoff run of signoff/comparator.toml). cmp_delay now times the crossing of q, which toggles in
+every cycle of that bench, and cmp_wave the latch nodes.
 
 ### Energy by device group
 
@@ -268,6 +290,23 @@ split with --decision 6. Its own worst decision is the one at 0 V, with 203.8 fJ
   (q to vdd, for example), which no group draws: -0.6 fJ and +1.8 fJ in the two drawings.
 
 ### Hand-drawn comparator
+
+The hand drawing below meets the 300 fJ row at 296.7 fJ, with 3.3 fJ of margin. The plan asks for
+270 fJ, so that the row keeps 10% of margin, and that is not reached. Its worst decision split by
+device group (`make energy_split RUN=build/e_a3`, extracted layout at typical, +1.4 V decision):
+
+| group | fJ | share | schematic, same decision |
+|---|---|---|---|
+| preamp | 100.6 | 33.9% | 78.0 |
+| detector and phase latch | 86.3 | 29.1% | 50.3 |
+| regenerative latch | 31.6 | 10.7% | 20.7 |
+| output stages and SR latch | 45.1 | 15.2% | 35.7 |
+| mode and reset gates | 32.6 | 11.0% | 12.4 |
+| sum of the groups | 296.2 | 99.9% | 197.2 |
+| VDD pin | 296.5 | 100% | |
+
+The detector and phase latch still carry 36 fJ more than on the schematic, and the mode and reset
+gates 20 fJ, which is the wiring of rstg, phase, phaseb and ph3 listed below.
 
 layout/comparator.py now places each device and draws each wire at its own coordinates, with no
 row placer or router. The cross-quads sit on the axis, the PMOS pair in a well of 46 um2 on ps. The

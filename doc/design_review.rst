@@ -392,3 +392,32 @@ fixed in the plan.
        sit together at the array's centre.
      - tests/test_datasheet.py (a folder outside any clone fails). The array drawing is the next
        stage.
+
+State with the hand-drawn comparator and the model's new terms
+--------------------------------------------------------------
+
+These results are from `.ci/run` on a clean clone of commit c5d91fa (2503 s, SIGNOFF PASS on both
+configurations), from `make crossings` and `make mc` on the same commit, and from the `signoff sim`
+runs named in doc/failures.md.
+
+- DR26: the comparator is drawn by hand. cmp_energy at typical gives 296.7 fJ on the extracted
+  layout against 300 fJ, from 463.4 fJ. The 270 fJ of the drawing plan is not reached and stands in
+  signoff/pending.
+- DR27: the switching nets carry 34.8 fF counted rail to rail, against 31 fF without the rdy gate.
+  Four logic nets stay above 2 fF (rstg 5.35, phase 3.99, phaseb 3.51, ph3 2.93 fF). Both stand in
+  signoff/pending.
+- DR28: moving the window end to the first latch node changed cmp_noise by under 0.001 mV at
+  typical, slow and fast and from 0.767 to 0.697 mV at fast_low on the drawing of f573e56. On the
+  hand drawing it gives 0.377, 0.258, 0.503 and 0.596 mV at the four corners.
+- DR29, DR30, DR35: not built yet, as listed above.
+- DR31: the hold and decision terms come from decks of the plates, samplers and comparator alone,
+  and adc's block runs take 204 to 221 s a corner against 160 to 168 s before.
+- DR32: model_agreement is 0.506, 0.477, 0.706 and 0.497 LSB at the four corners. `make static`
+  at typical puts the model's residue within 0.020 LSB of the macro's at ±1.4 V.
+- DR33: the rdy gate is gone. With the row placer's drawing, taking it out saved 54 fJ (463.4 to
+  409.2 fJ), 51 fJ of it in the output stages (doc/failures.md, "Energy by device group").
+- DR34: xp and xn carry 7.21 and 7.30 fF and lp and ln 2.14 fF each. Four couplings still differ by
+  0.024 to 0.046 fF and stand in signoff/pending. The systematic trip point is 0.23 to 0.26 mV
+  (cmp_delay), against 0.49 to 0.80 mV on the earlier drawing.
+- DR36: doc/datasheet.md and doc/crossings.md name their runs by commit and by a folder relative to
+  the clone.

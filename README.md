@@ -20,54 +20,53 @@ the DAC at a code and puts every comparator decision on DOUT[0], so a tester can
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 7bc5d70 with an empty HOME
-(`signoff run` on signoff/donut_sar.toml and signoff/comparator.toml). In those runs the comparator
-is its extracted layout, and the sampler, arrays and drivers are schematics with junction areas and
-estimated wire loads. signoff labels such rows "on the schematic" because those three blocks are
-not drawn. The sndr rows and model_agreement come from the model, with its parameters from block
-runs of the same netlists at the same corner.
+The figures below are from `.ci/run` on a clean clone of commit c5d91fa with an empty HOME
+(`signoff run` on signoff/comparator.toml and signoff/donut_sar.toml, run folders
+build/signoff/comparator and build/signoff/donut_sar). Both ended in SIGNOFF PASS. In those runs
+the comparator is its extracted hand-drawn layout, and the sampler, arrays and drivers are
+schematics with junction areas and estimated wire loads. signoff labels such rows "on the
+schematic" because those three blocks are not drawn. The sndr rows and model_agreement come from
+the model, with its parameters from block runs of the same netlists at the same corner.
 
 | row | figure | source | typical | slow | fast | fast_low | limit | worst margin |
 |---|---|---|---|---|---|---|---|---|
-| conversion_typical, conversion | adc.inl_lsb | extracted comparator | 0.50 LSB | 0.40 | 0.46 | 0.46 | 2 LSB | 1.50 LSB |
-| gain_error (reported) | adc.gain_error_pct | extracted comparator | 1.10% | 0.93 | 1.33 | 1.33 | none | |
-| model_agreement | adc.model_agree_lsb | model against extracted comparator | 1.027 LSB (missed) | 0.641 | 0.630 | 0.618 | 1 LSB | -0.027 LSB |
-| power | adc.power_uw | extracted comparator, routed logic | 6.84 uW | 5.48 | 13.65 | 10.12 | 25 uW at typical | 18.2 uW |
-| comparator_noise | cmp_noise.noise_mv | extracted | 0.405 mV rms | 0.278 | 0.521 | 0.767 | 1.0 mV rms | 0.233 mV |
-| comparator_offset | sigma of 40 seeds | extracted | 4.17 mV | | | | 5 mV | 0.83 mV |
-| comparator_energy | cmp_energy.energy_fj | extracted | 463.4 fJ (missed) | 326.7 | 825.0 | 489.5 | 300 fJ at typical | -163.4 fJ |
-| preamp_energy (stretch) | cmp_energy.preamp_ratio_pct | extracted | 40.6% | 53.6 | 35.5 | 43.7 | 60% | 6.4 points |
-| testmode_offset | worst of 2 seeds | extracted comparator | 0.760 mV (0.471 and 0.760) | | | | 1.0 mV | 0.240 mV |
-| sndr_slow | sndr.sndr_db, worst of 20 draws | model | | 60.37 dB | | | 55 dB | 5.37 dB |
-| sndr_typical (stretch) | sndr.sndr_db, worst of 20 draws | model | 59.89 dB | | | | 58 dB | 1.89 dB |
-| logic_bench | logic.failures | RTL in Icarus | 0 of 423081 checks | | | | 0 | |
+| conversion_typical, conversion | adc.inl_lsb | extracted comparator | 0.42 LSB | 0.46 | 0.39 | 0.39 | 2 LSB | 1.54 LSB |
+| gain_error (reported) | adc.gain_error_pct | extracted comparator | 1.04% | 0.87 | 1.23 | 1.23 | none | |
+| model_agreement | adc.model_agree_lsb | model against extracted comparator | 0.506 LSB | 0.477 | 0.706 | 0.497 | 1 LSB | 0.294 LSB |
+| power | adc.power_uw | extracted comparator, routed logic | 6.72 uW | 5.41 | 13.44 | 9.99 | 25 uW at typical | 18.3 uW |
+| comparator_noise | cmp_noise.noise_mv | extracted | 0.377 mV rms | 0.258 | 0.503 | 0.596 | 1.0 mV rms | 0.404 mV |
+| comparator_offset | sigma of 40 seeds | extracted | 3.62 mV | | | | 5 mV | 1.38 mV |
+| comparator_energy | cmp_energy.energy_fj | extracted | 296.7 fJ | | | | 300 fJ at typical | 3.3 fJ |
+| preamp_energy (stretch) | cmp_energy.preamp_ratio_pct | extracted | 40.6% | 55.2 | 35.9 | 44.4 | 60% | 4.8 points |
+| testmode_offset | worst of 2 seeds | extracted comparator | 0.214 mV (0.214 and 0.148) | | | | 1.0 mV | 0.786 mV |
+| sndr_slow | sndr.sndr_db, worst of 20 draws | model | | 60.35 dB | | | 55 dB | 5.35 dB |
+| sndr_typical (stretch) | sndr.sndr_db, worst of 20 draws | model | 59.91 dB | | | | 58 dB | 1.91 dB |
+| logic_bench | logic.failures | RTL in Icarus | 0 | | | | 0 | |
 | logic_reset | logic.unknown_outputs | RTL in Icarus | 0 | | | | 0 | |
 | flow_routing | flow.route_violations | routed sar_ctrl | 0 | | | | 0 | |
 | flow_setup | flow.setup_slack_ns, slow and fast, 5% derate | routed sar_ctrl | 310.08 ns | | | | 0 ns | 310.08 ns |
 | flow_hold | flow.hold_slack_ns, slow and fast, 5% derate | routed sar_ctrl | 0.114 ns | | | | 0 ns | 0.114 ns |
 
-comparator_energy is missed and stands in signoff/pending: 463.4 fJ on the extracted comparator
-against 300 fJ (248.1 fJ on the schematic), after the attempts recorded in doc/failures.md.
-model_agreement missed in that CI run with 1.027 LSB at typical, at +1.018 V, where the transistor
-code is 862 and the model's unrounded code 863.03. The model now takes the charge that the plates
-carry in hold and after each decision from two more block runs (see Model). With them, `signoff sim`
-of adc on commit 017414d gives 0.473, 0.467, 0.752 and 0.814 LSB at typical, slow, fast and
-fast_low (build/adc_typ1 and build/adc_c1, extracted comparator), against 0.779 LSB at typical for
-the sweep-only model on the netlists of commit 5d51b92 (build/adc_typ0). The row is out of
-signoff/pending and waits for the next CI run (doc/failures.md). The schematic figures of the comparator, with its estimated wire loads, were
-0.309, 0.213, 0.378 and 0.403 mV of noise and 3.22 mV of offset sigma (commit 5c289fd).
+Every binding row is met. comparator_energy has only 3.3 fJ of margin, where the drawing plan
+asks for 270 fJ, and signoff/pending keeps that target and the drawing's two other open targets
+(logic nets under 2 fF, coupling symmetry within 0.02 fF) as project rows. The extracted
+comparator's energy at the other corners (`signoff sim` of cmp_energy on c5d91fa) is 202.9 fJ at
+slow, 527.7 fJ at fast and 319.2 fJ at fast_low. The row is judged at typical only.
 
-The power at typical is 1.10 uW of analog power (0.49 uW from VDD, 0.61 uW from VREF, nothing net
-from VCM) and 5.74 uW of logic power from OpenSTA on the routed sar_ctrl at the run's activity, with
-every register's activity from the VCD. The logic misses its 3 uW budget line, and the macro stays
-far inside the 25 uW row. The drawn comparator is 24.6 um x 45.0 um (1108 um2), and extraction adds
-147.4 fF of wiring (comparator.wiring_fF). The routed sar_ctrl has 363 cells in 3558 um2.
+The power at typical is 0.99 uW of analog power and 5.74 uW of logic power from OpenSTA on the
+routed sar_ctrl at the run's activity, with every register's activity from the VCD. The logic
+misses its budget line, and the macro stays far inside the 25 uW row. The drawn comparator is
+15.9 um x 26.5 um (420 um2), and extraction gives 86.4 fF of wiring in all (comparator.wiring_fF),
+34.8 fF of it counted rail to rail on the nets that switch (doc/failures.md). The routed sar_ctrl
+has 363 cells in 3558 um2.
 
 ### Model
 
-At slow the model's 20 draws give 60.37 dB at worst and 60.43 dB at the median, and at typical
-59.89 and 60.03 dB. Each line of the budget is the error that one effect alone adds to an ideal
-converter, as the model finds it in the worst draw (mV rms, input-referred, differential):
+In the CI run on c5d91fa the model's 20 draws give 60.35 dB at worst and 60.41 dB at the median at
+slow, and 59.91 and 59.96 dB at typical. Each line of the budget is the error that one effect alone
+adds to an ideal converter, as the model finds it in the worst draw (mV rms, input-referred,
+differential). The table below is from the CI run on 7bc5d70, before the model's hold and decision
+terms and the hand-drawn comparator:
 
 | line | slow | typical | budget at slow |
 |---|---|---|---|
@@ -110,26 +109,38 @@ clip at about ±1.478 V differential instead of ±1.5 V.
 
 ### CPU time
 
-One thread a run, with up to eight runs at once, in the CI run on 7bc5d70:
+One thread a run, with up to eight runs at once, in the CI run on c5d91fa:
 
 | bench | typical | slow | fast | fast_low |
 |---|---|---|---|---|
-| adc (transient) | 1634 s | 1675 | 1646 | 1701 |
-| adc (block runs for the model) | 164 s | 160 | 168 | 168 |
-| adc (block runs with the hold and decision runs, commit 017414d) | 266 s | 208 | 201 | 214 |
-| sndr (block runs; the model itself takes about a second) | 226 s | 218 | | |
-| sndr (block runs with the hold and decision runs, commit 017414d) | | 288 | | |
-| testmode, two seeds | 1438 and 1463 s | | | |
-| logic | 11.5 s | | | |
-| flow | 224 s | | | |
+| adc (transient, KLU) | 1247 s | 1297 | 1252 | 1270 |
+| adc (block runs for the model) | 208 s | 208 | 204 | 221 |
+| sndr (block runs and the model) | 253 s | 241 | | |
+| testmode, two seeds | 1403 and 1365 s | | | |
+| logic | 7.9 s | | | |
+| flow | 222 s | | | |
 
-The whole `.ci/run` took 3126 s of wall time, over the 30 minutes that CI aims at, because testmode
-starts only after the four adc runs.
+cmp_energy took 120 to 124 s a corner (`/usr/bin/time` on `signoff sim`, extraction included) and
+a cmp_offset seed about 30 s. The whole `.ci/run` took 2503 s of wall time, over the 30 minutes that
+CI aims at. The sum of the benches above is about 12,000 s of CPU. testmode still starts after the
+four adc runs have begun their block runs, since signoff takes the runs in the order of the locked
+rows and the 40 offset seeds and four energy runs come first.
 
-The block benches are not run by `signoff run`. Their figures are from `make crossings` on commit
-86be220, which doc/crossings.md holds in full with the crossings of the ranges outside the locked
-corners and three mismatch draws of adc. cmp_delay is from `signoff sim` on commit 7bc5d70, since it
-now times the decisions about the comparator's own trip point (doc/failures.md).
+Two levers were used, each checked against its figures on the same netlist:
+
+- The whole-macro decks solve with `.options klu`. adc at typical gave the same eight codes, INL
+  and gain error in 933 s of CPU against 1233 s (build/adc_klu_typ against build/adc_typ0, both on
+  5d51b92), and testmode the same offsets and offset errors (0.1044 and 0.3314 mV) in 1172 and
+  1141 s against 1312 and 1333 s (build/testmode_klu and build/testmode_noklu).
+- cmp_offset steps at 0.25 ns instead of 0.1 ns. Over four seeds it gave exactly the same trip
+  points and sigma (5.935 mV) in less than half the CPU time. At 0.5 ns two seeds moved by 0.1 mV,
+  so the step stays at 0.25 ns.
+
+The drawn comparator's own sign-off runs beside the build, so it adds no wall time.
+
+The block benches are not run by `signoff run`. Their figures are from `make crossings` and the adc
+draws of `make mc` on commit c5d91fa, which doc/crossings.md holds in full with the crossings of the
+ranges outside the locked corners.
 
 | block bench | figure | typical | slow | fast | fast_low | budget |
 |---|---|---|---|---|---|---|
@@ -140,10 +151,10 @@ now times the decisions about the comparator's own trip point (doc/failures.md).
 | sampler_hold | droop over a frame, inputs swapped | 0.0018 LSB | 0.0010 | 0.0128 | 0.0120 | 0.1 LSB |
 | dacdrv_settle | 64-unit segment error after 300 ns | 1e-11 LSB | 2e-11 | 1e-9 | 0.017 | 0.25 LSB |
 | dacdrv_settle | break-before-make gap | 0.19 ns | 0.33 | 0.13 | 0.17 | above zero |
-| cmp_delay | decision at 0.1 mV from the trip point, extracted | 55.3 ns | 119.3 | 36.9 | 66.1 | 200 ns |
+| cmp_delay | decision at 0.1 mV from the trip point, timed at q, extracted | 43.9 ns | 94.0 | 29.2 | 52.1 | 200 ns |
 
-At the crossings cmp_delay gives 44.8 ns (ss, -40 C, 1.98 V), 47.5 ns (ff, 85 C, 1.8 V), 119.3 ns
-(ss with passives low) and 36.9 ns (ff with passives high).
+At the crossings cmp_delay gives 36.1 ns (ss, -40 C, 1.98 V), 37.5 ns (ff, 85 C, 1.8 V), 94.0 ns
+(ss with passives low) and 29.2 ns (ff with passives high).
 
 ## Pins
 
@@ -169,7 +180,7 @@ The code is 512 + floor((VINP - VINN)/LSB) with LSB = 2 VREF/1024 = 2.93 mV, cli
 | sampler | circuits/sampler.spice | bootstrapped nfet_01v8 switch of 2/0.18 um with a 2/0.5 um pfet_01v8 beside it, an 18 um x 18 um cap_mim_m3_1 bootstrap capacitor, slow switch-gate turn-on, no LVT device |
 | cdac | circuits/cdac.spice | 512 cap_mim_m3_1 units of 3 um x 3 um a side, each its own instance, generated by circuits/make_cdac.py |
 | dacdrv | circuits/dacdrv.spice | three-level switch to VREF, VSS or VCM, break-before-make |
-| comparator | circuits/comparator.spice, layout/comparator.py | bi-directional preamp, OR detector and phase latch, regenerative latch, output SR latch; drawn with klayout.db, both input pairs as cross-quads with dummies |
+| comparator | circuits/comparator.spice, layout/comparator.py | bi-directional preamp, OR detector and phase latch, regenerative latch, output SR latch; drawn by hand with klayout.db, both input pairs as cross-quads with dummies |
 | sar_analog | circuits/sar_analog.spice | the analog top, with the comparator as its first instance |
 | sar_ctrl | rtl/sar_ctrl.sv, flow/ | 12-cycle frame, thermometer decoding of the three MSB steps, test mode; taken through the kit's stock OpenROAD flow on sky130hd by flow/run.sh |
 | model | donut_sar/model.py | charge-redistribution model of both arrays, the switching sequence of sar_ctrl and the comparator, with its parameters from block runs at the corner |
@@ -182,12 +193,16 @@ budget. In hold the switch gate is discharged before the bootstrap capacitor's b
 the input, and in track the gate rises over tens of ns so that the top plate, which still holds the
 last sample, follows it.
 
-The comparator is drawn by layout/comparator.py with klayout.db shapes alone, from a size table
-that matches the schematic. Devices stand in rows with a channel of met1 tracks above each row and
-met2 columns between rows. The preamp and latch nodes are wired as mirror images about the cell's
-axis, with the pair source ps on the axis. `make layout` writes build/gds/comparator.gds, and every
-bench of signoff/donut_sar.toml simulates its extracted netlist. signoff/comparator.toml checks DRC,
-LVS and extraction and holds the noise row on the drawn cell alone.
+The comparator is drawn by layout/comparator.py with klayout.db shapes alone. The script places each
+device and draws each wire at coordinates chosen for its net, with layout/draw.py drawing single
+transistors, contacts, vias, taps and wells. Both input pairs are common-centroid cross-quads with
+dummies on the cell's axis, the PMOS pair in its own small well on ps. The preamp nodes xp and xn
+change tracks at the axis, so each is the mirror image of the other, and the logic is one row of
+standard-cell pairs under the NMOS quad. The cell is 15.9 um x 26.5 um and its extraction carries
+34.8 fF of switching wiring counted rail to rail (scripts/wiring_table.py). `make layout` writes
+build/gds/comparator.gds, and every bench of signoff/donut_sar.toml simulates its extracted
+netlist. signoff/comparator.toml checks DRC, LVS and extraction and holds the noise row on the
+drawn cell alone. The comparator has no rdy output, since no block of the macro read it.
 
 ![Drawn comparator](doc/comparator_layout.png)
 
@@ -278,12 +293,15 @@ make flow           # sar_ctrl through the stock OpenROAD flow into build/flow
 make signoff        # signoff run on signoff/donut_sar.toml
 make datasheet      # doc/datasheet.md and its plots from a sign-off run (RUN=build/signoff/donut_sar)
 make plot           # doc/preamp_nodes.png and doc/comparator_layout.png
+make static         # static conversion of the macro at typical against the model's residue
+make energy_split RUN=build/NAME   # worst cmp_energy decision split by device group
 ```
 
 `make crossings` reads the adc runs of `make mc`, so it runs after it, and it takes its crossings
 from benches/ranges.toml, which holds corners outside the locked ones. CI (.ci/run) installs its
-packages, builds the cdac netlist, the logic, the routed controller and the layout, runs `make test`
-and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+packages and draws the comparator, runs `signoff run signoff/comparator.toml` beside the rest of
+the build (cdac netlist, logic, routed controller) and `make test`, then `signoff run` on
+signoff/donut_sar.toml, and prints signoff/pending.
 
 The folder benches/ holds every bench, the plain decks and the command benches alike, and
 donut_sar/ holds the product code: the tester, the model, the measurements and the ngspice driver.
@@ -300,7 +318,7 @@ donut_sar/ holds the product code: the tester, the model, the measurements and t
 | cmp_offset | deck: bisection of the trip point with alterparam in one run, one seed a run | offset_mv |
 | cmp_energy | deck: decisions at ±1 mV, 0 V, ±0.5 V and ±1.4 V in both modes | energy_fj (worst decision), preamp_ratio_pct |
 | testmode | command (benches/testmode.py): comparator alone, then the tester on the macro in test mode at DTEST = 512, same seed | offset_error_mv, the threshold shift of one comparator device from both runs |
-| cmp_delay, cmp_wave | decks: decision delay at 0.1 mV either side of the comparator's own trip point, preamp waveforms | trip_mv, delay_ns |
+| cmp_delay, cmp_wave | decks: decision delay at 0.1 mV either side of the comparator's own trip point, timed at q, and the preamp and latch waveforms | trip_mv, delay_ns |
 | sampler_ron | deck: on-resistance from fresh samples at 16 levels, injection at ±95%, gate stress over a track and hold cycle from 0.04 V to 1.46 V and back | ron_max_ohm, ron_even_spread_ohm, injection_lsb, stress_v, stress_margin_v |
 | sampler_hold, dacdrv_settle | decks: hold droop with the inputs swapped, driver settling and break-before-make | droop_lsb, settle_lsb, bbm_ns |
 
@@ -313,7 +331,9 @@ corner.
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 a transient, so cmp_noise takes the input-referred white density from .noise at each phase's
 operating point, integrates it over 1/(2T) with T the phase's duration, and adds the phases in power
-weighted by their share of the differential signal at the latch.
+weighted by their share of the differential signal at the latch. The NMOS phase ends at the largest
+split before the first latch node crosses VDD/2, an event inside the regenerative latch that no
+load on the outputs can move.
 
 ![Preamp nodes through the charge and discharge phases](doc/preamp_nodes.png)
 
@@ -331,16 +351,14 @@ steers one ngspice run frame by frame through ngspice's shared library.
 
 ## Status
 
-Every part of the specification is built: the whole macro converts on transistors with the extracted
-comparator at all four corners, the model gives the SNDR and is compared with the transistors at
-every corner, the logic has its self-checking testbench, reset test and routed flow, and each of the
-four planted faults turns its item from pass to fail. The drawn comparator passes DRC, LVS and its
-noise row (SIGNOFF PASS on signoff/comparator.toml). The sign-off run of signoff/donut_sar.toml ends
-in SIGNOFF OPEN, so the macro is not signed off. signoff/pending, which CI prints, holds the missed
-row comparator_energy, 463.4 fJ on the extracted comparator against 300 fJ, out of reach of the
-layout style after the three recorded attempts in doc/failures.md. model_agreement, missed in that
-run at typical with 1.027 LSB, is within 1 LSB at every corner in the runs of commit 017414d
-(0.814 LSB at worst, fast_low) and has not yet been through CI.
+Every part of the specification is built and every binding row is met at its corners: the whole
+macro converts on transistors with the extracted hand-drawn comparator at all four corners, the
+model agrees with it within 0.71 LSB, the logic has its self-checking testbench, reset test and
+routed flow, and each of the four planted faults turns its item from pass to fail. Both
+configurations end in SIGNOFF PASS in the CI run on c5d91fa. signoff/pending, which CI prints, holds
+three targets of the comparator's drawing plan that the drawing does not yet meet (270 fJ, logic
+nets under 2 fF, coupling symmetry within 0.02 fF), so the energy row has 3.3 fJ of margin. CI took
+2503 s, over the 30 minutes that it aims at.
 
 Design failures met so far, with their causes and fixes, are in doc/failures.md, the review of the
 plan is in doc/design_review.rst, and doc/datasheet.md is written by `make datasheet` from the

@@ -2,9 +2,9 @@
 
 donut-sar is a 10-bit, 80 kS/s differential SAR ADC hard macro for SKY130. It samples the input through bootstrapped switches on the top plates of two capacitor arrays and switches them around VCM, so the comparator's input common mode stays at VCM for the whole conversion. The comparator is a bi-directional dynamic comparator: a PMOS pair charges the preamp nodes up from ground, and at half VDD a phase latch hands over to an NMOS pair and the regenerative latch. A production test mode holds the DAC at a code and puts every comparator decision on DOUT[0].
 
-At the typical corner the macro draws 6.837 uW from its supply and reference pins (adc bench, typical).
+At the typical corner the macro draws 6.722 uW from its supply and reference pins (adc bench, typical).
 
-Every figure on this page was read from the run folder `/work/ciclone3/build/signoff/donut_sar` by scripts/datasheet.py. The folder is from commit 7bc5d7063d10 (report.json records none, so it is `git rev-parse HEAD` of the work tree that holds the folder, read when this page was written). It holds runs of adc, cmp_energy, cmp_noise, cmp_offset, flow, logic, sndr, testmode. A figure the folder lacks is printed as "not run", and a run that printed none as "no figure".
+Every figure on this page was read from the run folder `build/signoff/donut_sar` of a clone by scripts/datasheet.py. The folder is from commit c5d91fad2484 (report.json records none, so it is `git rev-parse HEAD` of the work tree that holds the folder, read when this page was written). It holds runs of adc, cmp_energy, cmp_noise, cmp_offset, flow, logic, sndr, testmode. A figure the folder lacks is printed as "not run", and a run that printed none as "no figure".
 
 ## Pins
 
@@ -27,10 +27,10 @@ The top-plate parasitic shrinks the DAC's range to VREF C/(C + Cp), so codes cli
 
 | corner | differential input range | share of full scale |
 |---|---|---|
-| typical | ±1.479 V | 98.57% of 3 V p-p |
-| slow | ±1.481 V | 98.72% of 3 V p-p |
-| fast | ±1.478 V | 98.56% of 3 V p-p |
-| fast_low | ±1.478 V | 98.54% of 3 V p-p |
+| typical | ±1.479 V | 98.6% of 3 V p-p |
+| slow | ±1.481 V | 98.75% of 3 V p-p |
+| fast | ±1.479 V | 98.62% of 3 V p-p |
+| fast_low | ±1.479 V | 98.59% of 3 V p-p |
 
 ## Conversion frame
 
@@ -69,28 +69,23 @@ Each row of the specification at every corner it names. The source says whether 
 
 | row | figure | source | typical | slow | fast | fast_low | limit | worst margin | status |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion_typical | adc.inl_lsb (LSB) | extracted comparator | 0.5 |  |  |  | at most 2 LSB | 1.5 LSB | met |
-| conversion | adc.inl_lsb (LSB) | extracted comparator | 0.5 | 0.4048 | 0.4643 | 0.4643 | at most 2 LSB | 1.5 LSB | met |
-| gain_error | adc.gain_error_pct (%) | extracted comparator | 1.1 | 0.9286 | 1.331 | 1.331 | none, reported |  | reported (stretch) |
-| comparator_noise | cmp_noise.noise_mv (mV rms) | extracted | 0.4051 | 0.2778 | 0.5209 | 0.7672 | at most 1 mV rms | 0.2328 mV rms | met |
-| comparator_offset | cmp_offset.offset_mv (mV) | extracted | 4.165 (sigma of 40) |  |  |  | at most 5 mV | 0.8348 mV | met |
-| comparator_energy | cmp_energy.energy_fj (fJ) | extracted | 463.4 (missed) |  |  |  | at most 300 fJ | -163.4 fJ | unmet, pending |
-| preamp_energy | cmp_energy.preamp_ratio_pct (%) | extracted | 40.59 | 53.61 | 35.47 | 43.71 | at most 60 % | 6.393 % | met (stretch) |
-| power | adc.power_uw (uW) | extracted comparator | 6.837 |  |  |  | at most 25 uW | 18.16 uW | met |
-| testmode_offset | testmode.offset_error_mv (mV) | extracted comparator | 0.7599 (worst of 2 samples) |  |  |  | at most 1 mV | 0.2401 mV | met |
-| sndr_slow | sndr.sndr_db (dB) | model |  | 60.37 |  |  | at least 55 dB | 5.369 dB | met |
-| sndr_typical | sndr.sndr_db (dB) | model | 59.89 |  |  |  | at least 58 dB | 1.89 dB | met (stretch) |
-| model_agreement | adc.model_agree_lsb (LSB) | model | 1.026 (missed) | 0.6408 | 0.6296 | 0.6182 | at most 1 LSB | -0.0265 LSB | unmet, pending |
+| conversion_typical | adc.inl_lsb (LSB) | extracted comparator | 0.4167 |  |  |  | at most 2 LSB | 1.583 LSB | met |
+| conversion | adc.inl_lsb (LSB) | extracted comparator | 0.4167 | 0.4643 | 0.3929 | 0.3929 | at most 2 LSB | 1.536 LSB | met |
+| gain_error | adc.gain_error_pct (%) | extracted comparator | 1.04 | 0.8686 | 1.228 | 1.228 | none, reported |  | reported (stretch) |
+| comparator_noise | cmp_noise.noise_mv (mV rms) | extracted | 0.377 | 0.2579 | 0.5034 | 0.5958 | at most 1 mV rms | 0.4042 mV rms | met |
+| comparator_offset | cmp_offset.offset_mv (mV) | extracted | 3.623 (sigma of 40) |  |  |  | at most 5 mV | 1.377 mV | met |
+| comparator_energy | cmp_energy.energy_fj (fJ) | extracted | 296.7 |  |  |  | at most 300 fJ | 3.301 fJ | met |
+| preamp_energy | cmp_energy.preamp_ratio_pct (%) | extracted | 40.63 | 55.22 | 35.86 | 44.43 | at most 60 % | 4.782 % | met (stretch) |
+| power | adc.power_uw (uW) | extracted comparator | 6.722 |  |  |  | at most 25 uW | 18.28 uW | met |
+| testmode_offset | testmode.offset_error_mv (mV) | extracted comparator | 0.2142 (worst of 2 samples) |  |  |  | at most 1 mV | 0.7858 mV | met |
+| sndr_slow | sndr.sndr_db (dB) | model |  | 60.34 |  |  | at least 55 dB | 5.345 dB | met |
+| sndr_typical | sndr.sndr_db (dB) | model | 59.91 |  |  |  | at least 58 dB | 1.913 dB | met (stretch) |
+| model_agreement | adc.model_agree_lsb (LSB) | model | 0.5059 | 0.4771 | 0.7063 | 0.4966 | at most 1 LSB | 0.2937 LSB | met |
 | logic_bench | logic.failures | RTL in Icarus | 0 |  |  |  | at most 0 | 0 | met |
 | logic_reset | logic.unknown_outputs | RTL in Icarus | 0 |  |  |  | at most 0 | 0 | met |
 | flow_routing | flow.route_violations | routed netlist | 0 |  |  |  | at most 0 | 0 | met |
 | flow_setup | flow.setup_slack_ns (ns) | routed netlist | 310.1 |  |  |  | at least 0 ns | 310.1 ns | met |
 | flow_hold | flow.hold_slack_ns (ns) | routed netlist | 0.1137 |  |  |  | at least 0 ns | 0.1137 ns | met |
-
-Rows that stand in signoff/pending:
-
-- comparator_energy: out of reach after three recorded layout attempts (doc/failures.md, "Drawn comparator draws 463 fJ a decision"): best 463.2 fJ a decision at typical on the extracted comparator, 463.4 fJ on the layout with the precharge row split that is kept for its hand-over check (CI run of commit 7bc5d70) against 300 fJ, 248.1 fJ on the schematic; the drawn wiring adds 147 fF, 5 to 21 fF on each net that switches in every decision
-- model_agreement: missed at typical: 1.0265 LSB at +1.018 V against 1 LSB in the CI run of commit 7bc5d70 (0.641, 0.630 and 0.618 LSB at slow, fast and fast_low); the model's gain is about 0.14% above the transistors' at typical, and a static conversion shows 0.3 LSB of it before any decision (doc/failures.md, "Model codes against the transistor codes at typical")
 
 ## Linearity and model agreement
 
@@ -98,23 +93,23 @@ The adc bench converts 8 DC levels on the whole macro, then the model converts t
 
 | corner | INL (LSB) | gain error (%) | offset (code) | model agreement (LSB) |
 |---|---|---|---|---|
-| typical | 0.5 | 1.1 | 511.25 | 1.026 |
-| slow | 0.4048 | 0.9286 | 511.25 | 0.6408 |
-| fast | 0.4643 | 1.331 | 511.125 | 0.6296 |
-| fast_low | 0.4643 | 1.331 | 511.125 | 0.6182 |
+| typical | 0.4167 | 1.04 | 511.375 | 0.5059 |
+| slow | 0.4643 | 0.8686 | 511.375 | 0.4771 |
+| fast | 0.3929 | 1.228 | 511.375 | 0.7063 |
+| fast_low | 0.3929 | 1.228 | 511.375 | 0.4966 |
 
 Codes and model differences (model code, unrounded, less transistor code, in LSB) at each level:
 
 | level (mV) | typical code, model difference | slow code, model difference | fast code, model difference | fast_low code, model difference |
 |---|---|---|---|---|
-| -1425 | 19, +0.039 | 20, +0.047 | 18, +0.254 | 18, +0.288 |
-| -1017.9 | 160, -0.533 | 161, -0.641 | 159, +0.118 | 159, +0.158 |
-| -610.71 | 301, -0.884 | 301, -0.328 | 300, -0.053 | 300, -0.089 |
-| -203.57 | 441, -0.106 | 441, +0.086 | 441, -0.150 | 441, -0.254 |
-| 203.57 | 582, -0.312 | 581, +0.570 | 582, -0.266 | 582, -0.283 |
-| 610.71 | 722, +0.444 | 722, -0.005 | 722, +0.630 | 722, +0.618 |
-| 1017.9 | 862, +1.026 | 862, +0.310 | 863, +0.627 | 863, +0.320 |
-| 1425 | 1003, +0.533 | 1002, +0.609 | 1004, +0.465 | 1004, +0.176 |
+| -1425 | 20, -0.316 | 21, -0.313 | 19, -0.420 | 19, -0.337 |
+| -1017.9 | 160, +0.276 | 161, +0.041 | 160, -0.706 | 160, -0.425 |
+| -610.71 | 301, -0.242 | 301, +0.267 | 300, +0.254 | 300, +0.281 |
+| -203.57 | 441, +0.208 | 441, +0.382 | 441, +0.039 | 441, +0.010 |
+| 203.57 | 582, -0.391 | 581, +0.477 | 582, -0.234 | 582, -0.187 |
+| 610.71 | 722, +0.047 | 722, -0.406 | 722, +0.559 | 722, +0.497 |
+| 1017.9 | 862, +0.506 | 862, -0.239 | 863, +0.496 | 863, +0.261 |
+| 1425 | 1003, +0.230 | 1002, +0.172 | 1004, +0.347 | 1004, +0.162 |
 
 ![Codes and INL at each level, adc bench at typical](adc_transfer.png)
 
@@ -124,10 +119,10 @@ Mean power over the conversions of the adc bench, in uW. A pin that returns char
 
 | corner | VDD | VREF | VCM | analog | logic (OpenSTA) | total |
 |---|---|---|---|---|---|---|
-| typical | 0.4925 | 0.6066 | 0 | 1.099 | 5.738 | 6.837 |
-| slow | 0.363 | 0.7146 | 0 | 1.078 | 4.399 | 5.477 |
-| fast | 1.88 | 0.5121 | 0 | 2.393 | 11.26 | 13.65 |
-| fast_low | 1.137 | 1.721 | 0 | 2.858 | 7.26 | 10.12 |
+| typical | 0.3785 | 0.6065 | 0 | 0.985 | 5.737 | 6.722 |
+| slow | 0.2878 | 0.7144 | 0 | 1.002 | 4.403 | 5.405 |
+| fast | 1.661 | 0.5117 | 0 | 2.173 | 11.26 | 13.44 |
+| fast_low | 1.017 | 1.72 | 0 | 2.737 | 7.258 | 9.995 |
 
 ## SNDR from the model
 
@@ -135,27 +130,27 @@ The sndr bench runs the blocks at the corner, takes the comparator's offset and 
 
 | figure | typical | slow |
 |---|---|---|
-| SNDR, worst draw (dB) | 59.89 | 60.37 |
-| SNDR, median draw (dB) | 60.02 | 60.43 |
-| SNDR from the budget lines (dB) | 59.98 | 60.32 |
+| SNDR, worst draw (dB) | 59.91 | 60.34 |
+| SNDR, median draw (dB) | 59.96 | 60.41 |
+| SNDR from the budget lines (dB) | 59.84 | 60.27 |
 | quantization | 0.8454 | 0.8454 |
-| comparator noise | 0.409 | 0.2905 |
+| comparator noise | 0.3783 | 0.2654 |
 | kT/C | 0.0357 | 0.028 |
-| capacitor mismatch | 0.0186 | 0.0533 |
+| capacitor mismatch | 0.0563 | 0.0393 |
 | sampler tracking | 0.0441 | 0.0484 |
-| top plate parasitic | 0.1093 | 0.1602 |
-| sum of the lines | 0.9473 | 0.9115 |
+| top plate parasitic | 0.2527 | 0.222 |
+| sum of the lines | 0.9634 | 0.916 |
 
 ![Spectrum of the worst draw, model, slow corner](sndr_spectrum.png)
 
 ## Comparator
 
-The comparator is the one drawn block. Its own sign-off run (`/work/ciclone3/build/signoff/comparator`) gives:
+The comparator is the one drawn block. Its own sign-off run (`build/signoff/comparator`) gives:
 
 | figure | value |
 |---|---|
-| area | 1108 um2 |
-| extracted wiring capacitance | 147.4 fF |
+| area | 420.1 um2 |
+| extracted wiring capacitance | 86.37 fF |
 | DRC | pass |
 | LVS | pass |
 
@@ -163,10 +158,10 @@ The noise is an estimate: .noise at each preamp phase's operating point, integra
 
 | corner | noise (mV rms) | PMOS phase (mV rms) | NMOS phase (mV rms) | PMOS share (%) | source |
 |---|---|---|---|---|---|
-| typical | 0.4051 | 0.2276 | 0.5521 | 27.5 | extracted |
-| slow | 0.2778 | 0.1605 | 0.4127 | 34 | extracted |
-| fast | 0.5209 | 0.2966 | 0.676 | 23.64 | extracted |
-| fast_low | 0.7672 | 0.3169 | 1.074 | 29.07 | extracted |
+| typical | 0.377 | 0.2409 | 0.5718 | 35.82 | extracted |
+| slow | 0.2579 | 0.1656 | 0.4351 | 43.04 | extracted |
+| fast | 0.5034 | 0.3216 | 0.7233 | 31.86 | extracted |
+| fast_low | 0.5958 | 0.3485 | 0.9339 | 37.78 | extracted |
 
 ![Preamp nodes through one decision](preamp_nodes.png)
 
@@ -178,15 +173,15 @@ The layout plot is made by `make plot` from build/gds/comparator.gds.
 
 ## CPU time
 
-The CPU time of each run, one ngspice thread a run, as the command benches print it (cpu_s). The decks print none. report.json gives 2758 s of wall time for the whole spec check and no time for a single bench.
+The CPU time of each run, one ngspice thread a run, as the command benches print it (cpu_s). The decks print none. report.json gives 2107 s of wall time for the whole spec check and no time for a single bench.
 
 | bench | typical | slow | fast | fast_low |
 |---|---|---|---|---|
-| adc | 1634 s | 1675 s | 1646 s | 1701 s |
+| adc | 1247 s | 1297 s | 1252 s | 1270 s |
 | cmp_energy | not recorded | not recorded | not recorded | not recorded |
 | cmp_noise | not recorded | not recorded | not recorded | not recorded |
 | cmp_offset | not recorded (40 samples) | not run | not run | not run |
-| flow | 224.2 s | not run | not run | not run |
-| logic | 11.5 s | not run | not run | not run |
-| sndr | 226.1 s | 218.3 s | not run | not run |
-| testmode | 1438 s, 1463 s | not run | not run | not run |
+| flow | 221.5 s | not run | not run | not run |
+| logic | 7.9 s | not run | not run | not run |
+| sndr | 252.9 s | 240.9 s | not run | not run |
+| testmode | 1403 s, 1365 s | not run | not run | not run |

@@ -421,9 +421,9 @@ def split_deck(deck_text, cells_name, vectors, waves_name):
     return out, parameters
 
 
-def windows(start, period, decisions=7, lead=50e-9):
+def windows(start, period, decisions=7, margin=50e-9):
     """cmp_energy's windows: from 50 ns before each clock rise to one period later, after a warm-up."""
-    return [(start + k * period - lead, start + k * period - lead + period)
+    return [(start + k * period - margin, start + k * period - margin + period)
             for k in range(1, decisions + 1)]
 
 

@@ -241,13 +241,14 @@ def draw(canvas):
     vline(c, "met2", mode.regions[1], tail_y + 50, rail_y + 160, 320)
     well(c, -7925, 4930, 7925, rail_y + 385)
 
-    # XMTP's gate is tied to vss through a substrate tap just outside the well
+    # XMTP's gate goes to a tap just outside the well, strapped to vss below (SUPPLY STRAPS)
     x, y = limiter.pads[0]
     vss_tap_y = rail_y + 385 + 130 + 205
     tap(c, "p", x - 205, vss_tap_y - 205, x + 205, vss_tap_y + 205)
     stack_via(c, x, y)
     stack_via(c, x, vss_tap_y)
     vline(c, "met2", x, y, vss_tap_y, 320)
+    xmtp_tie = (x, vss_tap_y)
 
     # NMOS CROSS-QUAD
     # As the PMOS quad, with xn on the upper track here, so each node has one short and one
@@ -316,6 +317,8 @@ def draw(canvas):
             x0 = -4545 if side < 0 else 2975
             dummy = transistor(c, "nfet_01v8", x0, row_y, nw, [("dummy_n", 1000)], ["vss", "vss"], pads=pads)
             pad_y = dummy.pads[0][1]
+            if pads == "top":
+                dummy_pad_y = pad_y
             for x in dummy.regions:
                 li_to(c, x, row_y + nw // 2, pad_y)
             hline(c, "li", dummy.regions[0] - 85, dummy.regions[1] + 85, pad_y, 170)
@@ -454,8 +457,8 @@ def draw(canvas):
     via(c, 0, track2)
 
     # LATCH TAIL
-    # XLS and XLT share one strip under the rail; XLT's gate reaches vss through a substrate tap
-    # just outside the well.
+    # XLS and XLT share one strip under the rail; XLT's gate goes to a tap just outside the well,
+    # strapped to vss below (SUPPLY STRAPS).
     xlt_y = -9595
     strip = transistor(c, "pfet_01v8", -5205, xlt_y, 420, gates("XLS", "XLT"), ["lt", None, "vdd"],
                        pads=["bottom", None])
@@ -649,6 +652,18 @@ def draw(canvas):
         via(c, x, vss_y)
         via(c, x, vss_low)
         vline(c, "met2", x, vss_low, vss_y, 260)
+    # Limiter gates on vss in metal. A gate tied only through the substrate would follow its
+    # bounce, and LVS cannot see the difference. XLT's tie lands on the right strap. XMTP's runs
+    # down on met3 to the left NMOS dummy, and a mirrored met3 line to the right dummy keeps the
+    # preamp and latch tracks' coupling to vss the same on both sides.
+    stack_via(c, 6300, xlt_pad[1])
+    tie_x, tie_y = xmtp_tie
+    via2(c, tie_x, tie_y)
+    for x in (tie_x, -tie_x):
+        stack_via(c, x, dummy_pad_y)
+        via2(c, x, dummy_pad_y)
+        vline(c, "met3", x, dummy_pad_y, tie_y, 300)
+
     via(c, -5800, vdd_y)
     via(c, -5800, vdd_low)
     vline(c, "met2", -5800, vdd_low, vdd_y, 260)

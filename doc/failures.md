@@ -363,6 +363,18 @@ transient of the cmp_energy deck at typical, bidirectional mode, on the extracti
 | lnb | 1.00 | 3.81 | 0.81 |
 | pt | 0.33 | 0.01 | 0.45 |
 
+## Limiter gates tied to vss through the substrate
+
+The first hand drawing tied the gates of XMTP (the PMOS tail limiter) and XLT (the latch tail)
+to small p taps of their own, which reached vss only through the substrate. Magic merges every p
+tap into the substrate node, so LVS matched, but a connectivity check of the drawn layers without
+the substrate found those two taps on nets of their own. The gates would follow the substrate's
+bounce, and with it the tail currents. XLT's tie now lands on the right vss strap, and XMTP's runs
+down on met3 to the left NMOS dummy, with a mirrored met3 line on the right. On the extraction,
+cmp_energy at typical gives 296.2 fJ (was 296.7 fJ, build/energy_fix), failed_checks 0, and
+cmp_noise 0.376, 0.263, 0.492 and 0.616 mV at the four corners (signoff run of
+signoff/comparator.toml, which also passes DRC, LVS and its fault).
+
 ## Systematic offset from unequal preamp node wiring
 
 On the first drawn comparator, cmp_energy decided +1 mV wrong in both modes. xp and xn had 11.5 and

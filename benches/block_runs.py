@@ -368,12 +368,13 @@ def write_parameters(corner, folder, with_noise):
     # The hold run moves each level to the final state of its code in the model with the
     # sweep alone.
     elements, dummies = model.read_array(corner.netlist)
-    units = sum(elements) + dummies
+    coupling = model.read_coupling(corner.netlist)
+    fixed = (sum(elements) + dummies) * unit + sum(coupling)
     sweep = model.Parameters(
         corner=corner.name, source=source, vref=corner.vref, vcm=corner.vcm,
         temperature_c=scalars["temperature_c"], unit_f=unit, unit_sigma=0.0, elements=elements,
-        dummies=dummies, parasitic_p=model.Curve(levels, positive - units * unit),
-        parasitic_n=model.Curve(negative_levels, negative - units * unit))
+        dummies=dummies, parasitic_p=model.Curve(levels, positive - fixed),
+        parasitic_n=model.Curve(negative_levels, negative - fixed), coupling=coupling)
     model.write_table(target / "hold_charge.txt", corner.name, source, model.HOLD_COLUMNS,
                       hold_run(corner, folder / "hold", sweep))
     model.write_table(target / "decision_charge.txt", corner.name, source,

@@ -26,7 +26,7 @@ Cdn dn 0 5f
 
 * ARRAY
 * The segment under test is e12. The other elements sit at VCM through their own drivers.
-XARR top e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 bot vcm cdac
+XARR top e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 bot vcm 0 cdac
 XD0 0 0 e0 vref vcm vdd 0 dacdrv
 XD1 0 0 e1 vref vcm vdd 0 dacdrv
 XD2 0 0 e2 vref vcm vdd 0 dacdrv

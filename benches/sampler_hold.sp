@@ -24,8 +24,8 @@ Csmp smp 0 10f
 * Bottom plates sit on the VCM pin, where the drivers hold them at mid-code.
 XSP vinp top_p smp vdd 0 sampler
 XSN vinn top_n smp vdd 0 sampler
-XDP top_p vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm cdac
-XDN top_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm cdac
+XDP top_p vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac
+XDN top_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac
 * Comparator input pair, gate estimate
 Ccmpp top_p 0 200f
 Ccmpn top_n 0 200f

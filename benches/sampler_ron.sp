@@ -41,8 +41,8 @@ Rinu vinu_src vin_u 100
 Rind vind_src vin_d 100
 XSU vin_u top_u smp vdd_aux 0 sampler
 XSD vin_d top_d smp vdd_aux 0 sampler
-XDU top_u vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm cdac
-XDD top_d vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm cdac
+XDU top_u vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac
+XDD top_d vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac
 Ccmpu top_u 0 200f
 Ccmpd top_d 0 200f
 Cwireu top_u 0 15f
@@ -74,8 +74,8 @@ Csmp smp 0 10f
 * resistance of about 1 kohm leaves the held charge unchanged.
 XSP vinp top_p smp vdd 0 sampler
 XSN vinn top_n smp vdd 0 sampler
-XDP top_p vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm cdac
-XDN top_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm cdac
+XDP top_p vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac
+XDN top_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac
 * Comparator input pair, gate estimate
 Ccmpp top_p 0 200f
 Ccmpn top_n 0 200f

@@ -11,8 +11,8 @@ XSP vinp top_p smp vdd vss sampler
 XSN vinn top_n smp vdd vss sampler
 
 * ARRAYS
-XDP top_p bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 vcm cdac
-XDN top_n bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 vcm cdac
+XDP top_p bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 vcm vss cdac
+XDN top_n bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 vcm vss cdac
 
 * DRIVERS
 * The N side takes up and dn swapped, so one code moves both top plates towards each other.

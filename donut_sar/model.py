@@ -113,8 +113,20 @@ def read_scalars(path, names):
 
 # ARRAY FROM THE NETLIST
 
-def read_array(netlist):
-    """Units of each element of the cdac subcircuit, and the dummy units on VCM."""
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?\w*",
+                         text.strip().lower())
+    if not match:
+        raise ValueError(f"'{text}' is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def _cdac(netlist):
+    """Ports of the cdac subcircuit with their element names, and its body."""
     path = Path(netlist)
     if not path.is_file():
         raise ModelInputError(f"{path}: netlist missing")
@@ -123,11 +135,19 @@ def read_array(netlist):
     if not match:
         raise ModelInputError(f"{path}: no cdac subcircuit")
     ports = match.group(1).split()
-    if ports[0] != "top" or ports[-1] != "vcm":
-        raise ModelInputError(f"{path}: cdac ports '{match.group(1)}' are not top ... vcm")
-    elements = ports[1:-1]
+    if ports[0] != "top" or ports[-2:] != ["vcm", "vss"]:
+        raise ModelInputError(f"{path}: cdac ports '{match.group(1)}' are not top ... vcm vss")
+    return path, ports[1:-2], match.group(2)
+
+
+def read_array(netlist):
+    """Units of each element of the cdac subcircuit, and the dummy units on VCM.
+
+    A unit with both plates on one net (the ring of a drawn array) is no part of any element.
+    """
+    path, elements, body = _cdac(netlist)
     units = {name: 0 for name in elements + ["vcm"]}
-    for line in match.group(2).splitlines():
+    for line in body.splitlines():
         fields = line.split()
         if not fields or not fields[0].upper().startswith("X") or MIM_MODEL not in fields:
             continue
@@ -136,6 +156,8 @@ def read_array(netlist):
         if (float(size.get("w", 0)), float(size.get("l", 0))) != UNIT_SIZE:
             raise ModelInputError(f"{path}: {fields[0]} is not a {UNIT_SIZE[0]:g} x "
                                   f"{UNIT_SIZE[1]:g} um unit")
+        if plates[0] == plates[1]:
+            continue
         if plates[0] != "top" or plates[1] not in units:
             raise ModelInputError(f"{path}: {fields[0]} is not between top and an element")
         units[plates[1]] += 1
@@ -144,6 +166,33 @@ def read_array(netlist):
         raise ModelInputError(f"{path}: cdac has elements {counts}, not {BINARY} binary and "
                               f"{SEGMENTS} segments")
     return counts, units["vcm"]
+
+
+def read_coupling(netlist):
+    """Wiring capacitance (farads) between the top plate and each element of the cdac
+    subcircuit, zero for a schematic without it."""
+    path, elements, body = _cdac(netlist)
+    coupling = {name: 0.0 for name in elements}
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("C"):
+            continue
+        if len(fields) < 4:
+            raise ModelInputError(f"{path}: capacitor line '{line.strip()}' cut short")
+        nets = set(fields[1:3])
+        if "top" not in nets:
+            continue
+        other = (nets - {"top"}).pop() if len(nets) == 2 else "top"
+        if other not in coupling:
+            continue
+        try:
+            value = spice_number(fields[3])
+        except ValueError as error:
+            raise ModelInputError(f"{path}: {fields[0]}: {error}") from None
+        if not math.isfinite(value) or value < 0:
+            raise ModelInputError(f"{path}: {fields[0]} has capacitance {fields[3]}")
+        coupling[other] += value
+    return [coupling[name] for name in elements]
 
 
 def kit_unit_sigma(edge_um):
@@ -191,7 +240,11 @@ class Parameters:
     hold_n: Curve = None
     decision_p: Curve = None      # charge a decision leaves on the P plate, against its input
     decision_n: Curve = None
+    coupling: list = None         # wiring between each element and its top plate, farads
     notes: dict = field(default_factory=dict)
+
+    def couplings(self):
+        return np.zeros(len(self.elements)) if self.coupling is None else np.array(self.coupling)
 
     @classmethod
     def from_block_runs(cls, folder, netlist, with_noise):
@@ -201,17 +254,20 @@ class Parameters:
             folder / "blocks.txt", ["unit_f", "edge_um", "temperature_c", "vref_v", "vcm_v", "offset_v"]
             + (["noise_v"] if with_noise else []))
         elements, dummies = read_array(netlist)
+        coupling = read_coupling(netlist)
         units = sum(elements) + dummies
 
+        # The element couplings belong to the element ratios, so the plate's curve leaves them out.
         parasitic = {}
         for side in ("p", "n"):
             name = folder / f"top_plate_{side}.txt"
             side_corner, _, voltage, total = read_curve(name, "top_v", "capacitance_f")
             if side_corner != corner:
                 raise ModelInputError(f"{name}: corner {side_corner}, the others {corner}")
-            parasitic[side] = Curve(voltage, total - units * scalars["unit_f"])
+            parasitic[side] = Curve(voltage, total - units * scalars["unit_f"] - sum(coupling))
             if np.any(parasitic[side].y < 0):
-                raise ModelInputError(f"{name}: less capacitance than the {units} units alone")
+                raise ModelInputError(f"{name}: less capacitance than the {units} units and "
+                                      "their couplings alone")
 
         ron = None
         if with_noise:
@@ -226,7 +282,7 @@ class Parameters:
                          unit_f=scalars["unit_f"], unit_sigma=kit_unit_sigma(scalars["edge_um"]),
                          elements=elements, dummies=dummies, parasitic_p=parasitic["p"],
                          parasitic_n=parasitic["n"], offset_v=scalars["offset_v"],
-                         noise_v=scalars.get("noise_v", 0.0), ron=ron)
+                         noise_v=scalars.get("noise_v", 0.0), ron=ron, coupling=coupling)
 
         name = folder / "hold_charge.txt"
         hold_corner, _, (level, codes, top_p, top_n) = read_table(name, HOLD_COLUMNS)
@@ -256,14 +312,16 @@ class Parameters:
             f"edge growth from the charge block run)",
             f"elements {self.elements} units and {self.dummies} dummy "
             f"({where}, the bench's netlist)",
-            f"top-plate parasitic P {self.parasitic_p.at(0.0) * 1e15:.1f} / "
+            f"element coupling to the top plate {' '.join(f'{value * 1e15:.2f}' for value in self.couplings())} fF, "
+            f"{self.couplings().sum() * 1e15:.1f} fF in all ({where}, the bench's netlist)",
+            f"whole top-plate parasitic P {self.parasitic_p.at(0.0) * 1e15:.1f} / "
             f"{self.parasitic_p.at(mid) * 1e15:.1f} / "
-            f"{self.parasitic_p.at(2 * mid) * 1e15:.1f} fF at 0 V / VCM / 2 VCM "
-            f"({where}, charge block run)",
-            f"top-plate parasitic N {self.parasitic_n.at(0.0) * 1e15:.1f} / "
+            f"{self.parasitic_p.at(2 * mid) * 1e15:.1f} fF at 0 V / VCM / 2 VCM, beyond the "
+            f"units and element couplings ({where}, charge block run)",
+            f"whole top-plate parasitic N {self.parasitic_n.at(0.0) * 1e15:.1f} / "
             f"{self.parasitic_n.at(mid) * 1e15:.1f} / "
-            f"{self.parasitic_n.at(2 * mid) * 1e15:.1f} fF at 0 V / VCM / 2 VCM "
-            f"({where}, charge block run)",
+            f"{self.parasitic_n.at(2 * mid) * 1e15:.1f} fF at 0 V / VCM / 2 VCM, beyond the "
+            f"units and element couplings ({where}, charge block run)",
             f"comparator offset {self.offset_v * 1e3:.4f} mV ({where}, cmp_offset deck)",
             f"kT/C {self.ktc_v(mid) * 1e3:.4f} mV rms a side at VCM ({where}, "
             f"{self.temperature_c:g} C and the plate's capacitance)",
@@ -285,7 +343,8 @@ class Parameters:
 
     def side_capacitance(self, voltage, side="p"):
         parasitic = self.parasitic_p if side == "p" else self.parasitic_n
-        return (sum(self.elements) + self.dummies) * self.unit_f + parasitic.at(voltage)
+        return ((sum(self.elements) + self.dummies) * self.unit_f + self.couplings().sum()
+                + parasitic.at(voltage))
 
     def ktc_v(self, voltage):
         kelvin = self.temperature_c + 273.15
@@ -303,14 +362,16 @@ class Arrays:
 
 def draw_arrays(parameters, rng=None):
     """Both arrays from units of the corner's value; with rng, each unit draws its mismatch."""
+    wiring = list(parameters.couplings()) + [0.0]
+
     def side():
         values = []
-        for units in parameters.elements + [parameters.dummies]:
+        for units, coupling in zip(parameters.elements + [parameters.dummies], wiring):
             if rng is None:
-                values.append(units * parameters.unit_f)
+                values.append(units * parameters.unit_f + coupling)
             else:
                 spread = 1 + parameters.unit_sigma * rng.standard_normal(units)
-                values.append(float(np.sum(spread)) * parameters.unit_f)
+                values.append(float(np.sum(spread)) * parameters.unit_f + coupling)
         return np.array(values)
     return Arrays(side(), side())
 
@@ -577,7 +638,7 @@ def input_range_v(parameters):
     Every element but the dummy moved to one rail cancels VREF times the switched share of the
     plate's capacitance, so the parasitic and the dummy shrink the range below VREF.
     """
-    switched = sum(parameters.elements) * parameters.unit_f
+    switched = sum(parameters.elements) * parameters.unit_f + parameters.couplings().sum()
     share_p = switched / parameters.side_capacitance(parameters.vcm, "p")
     share_n = switched / parameters.side_capacitance(parameters.vcm, "n")
     return parameters.vref * float(min(share_p, share_n))

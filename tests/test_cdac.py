@@ -23,3 +23,9 @@ def test_array_units():
     assert not any(" m=" in line for line in units)
     for element, count in enumerate([1, 2, 4, 8, 16, 32] + [64] * 7):
         assert sum(f" e{element} " in line for line in units) == count
+
+
+def test_array_ports_and_no_wire_estimates():
+    text = load_generator().netlist()
+    assert ".subckt cdac top e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 vcm vss" in text
+    assert not any(line.startswith("C") for line in text.splitlines())

@@ -215,6 +215,38 @@ def test_array_with_a_unit_left_out(tmp_path):
     assert elements[5] == 31
 
 
+def test_extracted_array_drops_the_ring_and_reads_the_couplings():
+    elements, dummies = model.read_array(ROOT / "tests" / "cases" / "cdac_small.spice")
+    assert elements == [1, 2] + [1] * 11
+    assert dummies == 1
+    coupling = model.read_coupling(ROOT / "tests" / "cases" / "cdac_small.spice")
+    assert coupling[:2] == pytest.approx([1e-15, 0.5e-15])
+
+
+def test_schematic_array_has_no_coupling():
+    assert model.read_coupling(ROOT / "circuits" / "cdac.spice") == [0.0] * 13
+
+
+def test_array_without_its_substrate_port_fails(tmp_path):
+    path = tmp_path / "cdac.spice"
+    path.write_text((ROOT / "circuits" / "cdac.spice").read_text().replace(" vcm vss\n", " vcm\n"))
+    with pytest.raises(ModelInputError, match="not top ... vcm vss"):
+        model.read_array(path)
+
+
+def test_couplings_leave_the_plate_curve_and_join_the_elements(tmp_path):
+    write_block_runs(tmp_path)
+    text = (ROOT / "circuits" / "cdac.spice").read_text()
+    path = tmp_path / "cdac.spice"
+    path.write_text(text.replace(".ends cdac", "Cw0 e5 top 20f\nCw1 top vss 5f\n.ends cdac"))
+    params = Parameters.from_block_runs(tmp_path, path, False)
+    assert params.parasitic_p.at(0.75) == pytest.approx(87.5e-15, rel=1e-6)
+    arrays = model.draw_arrays(params)
+    assert arrays.p[5] == pytest.approx(32 * UNIT_F + 20e-15)
+    assert params.side_capacitance(0.75) == pytest.approx(512 * UNIT_F + 107.5e-15)
+    assert any(line.startswith("whole top-plate parasitic P") for line in params.describe())
+
+
 def test_netlist_without_an_array_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt sampler vin top smp vdd vss\n.ends sampler\n")

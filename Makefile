@@ -13,7 +13,7 @@ BLOCK_BENCHES      := sampler_ron sampler_hold dacdrv_settle
 CROSSING_BENCHES   := $(BLOCK_BENCHES) cmp_delay
 
 .PHONY: all setup build sim corners crossings mc blocks tester test plot signoff \
-        layout model sndr static datasheet energy_split logic flow clean
+        layout model sndr static static_fast datasheet energy_split logic flow clean
 
 all: build
 
@@ -57,6 +57,9 @@ crossings: setup build
 # The model's residue against the whole macro's in the same DAC state, outside CI
 static: setup build
 	signoff sim benches/ranges.toml static --corner typical --out build/static
+
+static_fast: setup build
+	signoff sim benches/ranges.toml static --corner fast --out build/static_fast
 
 blocks: setup
 	$(SIM) $(BLOCK_BENCHES) cmp_delay --corner $(CORNERS) -j $(JOBS)

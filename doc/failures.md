@@ -580,3 +580,29 @@ build/scratch/late_fast_low_8.0, not a bench). So the rest at the fast corners i
 state. It comes from the conversion's own dynamics, which neither block run sees: the DAC steps in
 the shorter high phase of the 55% duty cycle, or the decisions on the macro with its drivers. We
 did not run a check that separates the two.
+
+## Capacitor array
+
+### Via2 beside the capm
+
+The first drawing put each bottom plate's via2 on its tab with its edge exactly 0.1 um from the
+capm. KLayout's deck passed it, but Magic's rules (capm.8) flagged all 708 of them, since Magic
+grows a via2 to its contact size before it measures. The via2 moved 60 nm further out on the tab
+(0.16 um from the capm, still 0.09 um inside the met3), and both decks pass.
+
+### Substrate left floating
+
+Magic extracted 416 fF from the plates and wires to a node named untied_substrate, which the
+extracted subcircuit kept as an internal node. In a simulation those capacitors hang in series
+on a floating node and vanish, so the top plate's 55 fF to substrate would not load it at all.
+The array got a p-tap rail below its bus, on a new last port vss, and every instance of cdac
+(sar_analog.spice, sampler_hold.sp, sampler_ron.sp, dacdrv_settle.sp) ties it to ground. The
+schematic's vss reaches no device.
+
+### Fault slip too small on met1
+
+A first cut of the planted slip ran e5's route on met1 under the bottom met4 strap across the
+whole array. Extraction gave only 2.5 fF more between top and e5, because the met2 tracks that
+cross the gap shield most of it, and sndr_slow would not have moved past its row. The slip was
+redrawn on met3 along both strap gaps, which adds 22.5 fF (about one unit) and takes sndr at slow
+to 50.2 dB.

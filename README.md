@@ -208,6 +208,28 @@ drawn cell alone. The comparator has no rdy output, since no block of the macro 
 
 The plot is made by scripts/plot_layout.py from build/gds/comparator.gds (`make plot`).
 
+Each capacitor array is drawn by layout/cdac.py in the same manner. Its 512 units sit on a
+32 x 16 grid at 4.8 um x 4.48 um, in eight groups of 64 (the seven segments, and e0 to e5 with the
+dummy), each split into four quadrants placed in common centroid about the array's centre. e0, e1
+and the dummy fill the four centre places, with e1 on one diagonal. A ring of 100 dummy units,
+both plates on vcm, surrounds the grid. The capm top plates join on met4 through a spine up each
+column and straps across the top, bottom and centre gaps, and the top port leaves on the centre
+line at the edge that faces the comparator, so the mirrored N array reaches it by the same route.
+Each element's bottom plates drop on met2 under their own column to a met1 bus below the ring,
+where the element's pin is. A p-tap rail on port vss ties the substrate, so the extracted
+netlist keeps the wiring's capacitance to substrate. The cell is 164.0 um x 94.0 um
+(15,422 um2).
+
+signoff/cdac.toml checks DRC with the kit's density rules, LVS and extraction, and holds the top
+plate's own parasitic at VCM (benches/cdac_parasitic.sp, everything on top but its units and each
+element's coupling) to 150 fF at every corner. The extraction of commit 0fd5f60
+(build/signoff_cdac) gives 87.5 fF at every corner, 54.8 fF to substrate and 32.8 fF to the vcm
+ring. Each element also couples about 0.97 fF a unit to the top plate, 494 fF in all, which the
+model counts in the element ratios. `python3 scripts/cdac_ratios.py NETLIST --unit-ff 19.845`
+lists each element's ratio error against its ideal. On that extraction the largest error in units
+is -0.056 units on e12 (-0.087%), and the largest in proportion is +1.05% on e1 (+0.021 units).
+All of it comes from the wiring, since the unit counts match the design.
+
 ## Model
 
 donut_sar/model.py follows the charge on each top plate. At the sampling instant a plate holds
@@ -280,13 +302,14 @@ installed by the make targets from requirements.txt.
 make build          # cdac netlist, logic image, routed sar_ctrl (build/flow) and the drawn comparator
 make sim            # adc bench at typical: eight conversions, whole macro on transistors, and the model
 make test           # unit tests of the measurements, the model, the tester and the bench parsers
-make layout         # build/gds/comparator.gds from layout/comparator.py
+make layout         # build/gds/comparator.gds and build/gds/cdac.gds from their layout scripts
 make corners        # adc, comparator and block benches at typical, slow, fast and fast_low
 make mc             # comparator offset over 40 seeds, test-mode read-out over two seeds, adc over three draws
 make crossings      # block benches at the four corners and four crossings, then doc/crossings.md
 make tester SEED=3  # test-mode offset read-out of the macro, two mismatch draws from seed 3
 make model          # the model's unit tests
 make static         # the model's residue against the whole macro's in the same DAC state, typical
+make static_fast    # the same at the fast corner
 make sndr           # sndr at slow and typical, then at slow with the comparator noise at 1.0 mV
 make logic          # self-checking testbench and reset test of sar_ctrl in Icarus
 make flow           # sar_ctrl through the stock OpenROAD flow into build/flow

@@ -126,7 +126,7 @@ def stub(canvas, x_from, x_to, y):
     via(canvas, x_to, y)
 
 
-def bottom_plates(canvas, spots, bus_y):
+def bottom_plates(canvas, spots):
     """Each column drops its element tracks on met2 to the bus below the ring. Returns the tracks
     as {element: [(x, lowest y of the track)]}."""
     tracks = {}
@@ -174,7 +174,7 @@ def draw(canvas):
     bus_y = {name: ring_bottom - 1200 - index * BUS_PITCH for index, name in enumerate(order)}
     lowest = bus_y[order[-1]] - BUS_WIDTH // 2
     floor = lowest - 2600
-    tracks = bottom_plates(canvas, spots, bus_y)
+    tracks = bottom_plates(canvas, spots)
 
     # PORTS
     pins = {}

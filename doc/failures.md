@@ -606,3 +606,22 @@ whole array. Extraction gave only 2.5 fF more between top and e5, because the me
 cross the gap shield most of it, and sndr_slow would not have moved past its row. The slip was
 redrawn on met3 along both strap gaps, which adds 22.5 fF (about one unit) and takes sndr at slow
 to 50.2 dB.
+
+### Model agreement at fast on the extracted arrays
+
+With both arrays simulated from their extraction (commit a07b388), adc gives model_agree_lsb of
+0.467 LSB at typical (build/adc_typical) and 1.204 LSB at fast (build/adc_fast), against 0.518 and
+0.803 LSB in the CI run of 921f285 on the schematic arrays with their wire estimates. The row's
+limit is 1 LSB, so it is missed at fast. Slow and fast_low were not run on the extracted arrays.
+Each level's difference, model less transistor, in LSB from -95% to +95%:
+
+| corner | -1425 | -1018 | -611 | -204 | +204 | +611 | +1018 | +1425 mV |
+|---|---|---|---|---|---|---|---|---|
+| typical | +0.392 | -0.467 | -0.320 | -0.105 | -0.149 | +0.065 | +0.202 | +0.466 |
+| fast | -0.167 | -0.653 | +0.081 | -0.345 | +0.059 | +0.646 | +0.562 | +1.204 |
+
+The model now sees the whole plate at 181.4 fF at VCM at typical and 159.7 fF at fast (134.9 fF
+at 0 V and 215.2 fF at 2 VCM), against 102 fF at fast before, since the array's own 87.5 fF
+replaced the 30 fF estimate. The element couplings (494.3 fF a side) are in the ratios, not in
+that curve. At fast the difference is far from symmetric about mid-scale (+1.204 LSB at +1425 mV
+against -0.167 LSB at -1425 mV), so it is not a plain gain error of the model.

@@ -32,6 +32,8 @@ def centre(column, row):
 
 
 def tab_x(column):
+    # Magic measures capm.8 from the via2 grown to its contact size, so the via keeps 0.16 um
+    # from the capm, not the 0.1 um of the rule.
     return centre(column, 0)[0] - CAPM // 2 - 260
 
 

@@ -222,10 +222,14 @@ netlist keeps the wiring's capacitance to substrate. The cell is 164.0 um x 94.0
 
 signoff/cdac.toml checks DRC with the kit's density rules, LVS and extraction, and holds the top
 plate's own parasitic at VCM (benches/cdac_parasitic.sp, everything on top but its units and each
-element's coupling) to 150 fF at every corner. The extraction of commit 0fd5f60
+element's coupling) to 150 fF at every corner. The extraction of commit d200105
 (build/signoff_cdac) gives 87.5 fF at every corner, 54.8 fF to substrate and 32.8 fF to the vcm
-ring. Each element also couples about 0.97 fF a unit to the top plate, 494 fF in all, which the
-model counts in the element ratios. `python3 scripts/cdac_ratios.py NETLIST --unit-ff 19.845`
+ring. A hand estimate from the drawing and the kit's extraction coefficients agrees. The top
+plate's met4 lies over 955 um2 of bare substrate (8.0 fF at 8.42 aF/um2) and 51 um2 of met2
+(1.0 fF), its 1,889 um of edge outside the bottom plates carries at most 69 fF of fringe to
+substrate at 36.7 aF/um, and the top and bottom straps run 0.1 um inside the ring's plates for
+about 300 um, about 21 fF to vcm at 70.5 aF/um. Each element also couples about 0.97 fF a unit
+to the top plate, 494 fF in all, which the model counts in the element ratios. `python3 scripts/cdac_ratios.py NETLIST --unit-ff 19.845`
 lists each element's ratio error against its ideal. On that extraction the largest error in units
 is -0.056 units on e12 (-0.087%), and the largest in proportion is +1.05% on e1 (+0.021 units).
 All of it comes from the wiring, since the unit counts match the design.

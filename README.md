@@ -227,7 +227,7 @@ element's coupling) to 150 fF at every corner. The extraction of commit d200105
 ring. A hand estimate from the drawing and the kit's extraction coefficients agrees. The top
 plate's met4 lies over 955 um2 of bare substrate (8.0 fF at 8.42 aF/um2) and 51 um2 of met2
 (1.0 fF), its 1,889 um of edge outside the bottom plates carries at most 69 fF of fringe to
-substrate at 36.7 aF/um, and the top and bottom straps run 0.1 um inside the ring's plates for
+substrate at 36.7 aF/um, and the top and bottom straps run 0.1 um from the ring's plates for
 about 300 um, about 21 fF to vcm at 70.5 aF/um. Each element also couples about 0.97 fF a unit
 to the top plate, 494 fF in all, which the model counts in the element ratios. `python3 scripts/cdac_ratios.py NETLIST --unit-ff 19.845`
 lists each element's ratio error against its ideal. On that extraction the largest error in units

@@ -625,3 +625,11 @@ at 0 V and 215.2 fF at 2 VCM), against 102 fF at fast before, since the array's 
 replaced the 30 fF estimate. The element couplings (494.3 fF a side) are in the ratios, not in
 that curve. At fast the difference is far from symmetric about mid-scale (+1.204 LSB at +1425 mV
 against -0.167 LSB at -1425 mV), so it is not a plain gain error of the model.
+
+The static conversion on the extracted arrays (make static and make static_fast, commit a07b388's
+drawing, build/static_typical and build/static_fast) puts the model's residue within 0.019 LSB of
+the macro's at every level at typical and within 0.004 LSB at fast (0.051 LSB for the sweep
+alone at fast). So the sampled charge, the plate's curve and the hold term account for the whole
+static state of both plates at fast, and the 1.2 LSB that the model misses there arises during
+the conversion itself: in the decisions or in the DAC steps, which the static check leaves out.
+We did not run a check that separates the two, so the row stays pending with no fix.

@@ -303,7 +303,7 @@ specification. Only a run whose last line is SIGNOFF PASS is signed off. Python 
 installed by the make targets from requirements.txt.
 
 ```
-make build          # cdac netlist, logic image, routed sar_ctrl (build/flow) and the drawn comparator
+make build          # cdac netlist, logic image, routed sar_ctrl (build/flow), the drawn comparator and array
 make sim            # adc bench at typical: eight conversions, whole macro on transistors, and the model
 make test           # unit tests of the measurements, the model, the tester and the bench parsers
 make layout         # build/gds/comparator.gds and build/gds/cdac.gds from their layout scripts

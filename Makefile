@@ -22,7 +22,8 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # BUILD
-build: circuits/cdac.spice build/rtl/sar_ctrl.vvp build/flow/sar_ctrl.v build/gds/comparator.gds
+build: circuits/cdac.spice build/rtl/sar_ctrl.vvp build/flow/sar_ctrl.v build/gds/comparator.gds \
+       build/gds/sampler.gds
 
 circuits/cdac.spice: circuits/make_cdac.py
 	$(PYTHON) $<
@@ -77,13 +78,17 @@ signoff: setup build
 	signoff run $(CONFIG)
 
 # LAYOUT
-# Every bench of signoff/donut_sar.toml simulates the extracted comparator, so build draws it too.
-# make layout always draws it again, as the layout fault's build needs.
+# Every bench of signoff/donut_sar.toml simulates the extracted comparator and sampler, so build
+# draws them too. make layout always draws both again, as the layout faults' builds need.
 build/gds/comparator.gds: layout/comparator.py layout/draw.py
 	$(PYTHON) layout/comparator.py $@
 
+build/gds/sampler.gds: layout/sampler.py layout/draw.py
+	$(PYTHON) layout/sampler.py $@
+
 layout: setup
 	$(PYTHON) layout/comparator.py build/gds/comparator.gds
+	$(PYTHON) layout/sampler.py build/gds/sampler.gds
 
 # MODEL
 model: setup build

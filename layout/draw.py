@@ -21,6 +21,13 @@ LAYERS = {
     "via2": (69, 44),
     "met3": (70, 20),
     "met3_label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "capm": (89, 44),
+    "met1_pin": (68, 16),
+    "met2_pin": (69, 16),
+    "boundary": (235, 4),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
@@ -221,6 +228,12 @@ def via2(canvas, x, y):
     canvas.square("via2", x, y, 200)
     canvas.box("met2", x - 185, y - 145, x + 185, y + 145)
     canvas.square("met3", x, y, 330)
+
+
+def via3(canvas, x, y):
+    canvas.square("via3", x, y, 200)
+    canvas.square("met3", x, y, 330)
+    canvas.square("met4", x, y, 330)
 
 
 def tap(canvas, kind, x0, y0, x1, y1, rail=False):

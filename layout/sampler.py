@@ -196,8 +196,9 @@ def draw(canvas):
         li_to(c, device.regions[index], well_mid, (device.bottom + device.top) // 2)
 
     # FIRST CHANNEL
-    # The NMOS row's nets, lowest first.
-    one = Channel(c, ["vdd", "smpb", "smp", "late", "hs", "g", "jg", "cb", "gs", "vin", "top"], 3900)
+    # The NMOS row's nets, lowest first. g and late are held only by small devices for part of
+    # the cycle, so each lies between quiet tracks.
+    one = Channel(c, ["smpb", "smp", "hs", "jg", "cb", "late", "vdd", "g", "gs", "vin", "top"], 3900)
     one.region("smpb", a1, 0)
     one.pad("smp", a1, 0)
     one.pad("smpb", a1, 1)
@@ -227,8 +228,8 @@ def draw(canvas):
     one.region("vin", a6, 2)
 
     # SECOND CHANNEL
-    # The PMOS row's nets, lowest first.
-    two = Channel(c, ["vss", "vdd", "smp", "smpb", "late", "hs", "jg", "g", "cb", "gs", "vin", "top"], 13400)
+    # The PMOS row's nets, lowest first, with the same neighbours for g and late.
+    two = Channel(c, ["smp", "smpb", "hs", "jg", "cb", "vss", "late", "vdd", "g", "gs", "vin", "top"], 13400)
     two.region("smpb", b1, 0)
     two.pad("smp", b1, 0)
     two.pad("smp", b1, 1)

@@ -197,8 +197,8 @@ def draw(canvas):
 
     # FIRST CHANNEL
     # The NMOS row's nets, lowest first. g and late are held only by small devices for part of
-    # the cycle, so each lies between quiet tracks.
-    one = Channel(c, ["smpb", "smp", "hs", "jg", "cb", "late", "vdd", "g", "gs", "vin", "top"], 3900)
+    # the cycle, so each lies between quiet tracks. top is kept off vin, which moves in hold.
+    one = Channel(c, ["top", "smpb", "smp", "hs", "jg", "cb", "late", "vdd", "g", "gs", "vin"], 3900)
     one.region("smpb", a1, 0)
     one.pad("smp", a1, 0)
     one.pad("smpb", a1, 1)
@@ -229,7 +229,7 @@ def draw(canvas):
 
     # SECOND CHANNEL
     # The PMOS row's nets, lowest first, with the same neighbours for g and late.
-    two = Channel(c, ["smp", "smpb", "hs", "jg", "cb", "vss", "late", "vdd", "g", "gs", "vin", "top"], 13400)
+    two = Channel(c, ["top", "smp", "smpb", "hs", "jg", "cb", "vss", "late", "vdd", "g", "gs", "vin"], 13400)
     two.region("smpb", b1, 0)
     two.pad("smp", b1, 0)
     two.pad("smp", b1, 1)

@@ -69,6 +69,7 @@ plot: setup
 	$(PYTHON) scripts/plot_preamp.py build/signoff/donut_sar.sim.cmp_wave/spec/cmp_wave/typical/preamp.txt doc/preamp_nodes.png
 	$(MAKE) layout
 	$(PYTHON) scripts/plot_layout.py build/gds/comparator.gds doc/comparator_layout.png
+	$(PYTHON) scripts/plot_layout.py build/gds/sampler.gds doc/sampler_layout.png
 
 # TESTS
 test: setup build

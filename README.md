@@ -103,7 +103,6 @@ clip at about ±1.478 V differential instead of ±1.5 V.
 | fault | patch | turns from pass to fail |
 |---|---|---|
 | cdac_missing_unit | tests/faults/cdac_missing_unit.patch: the 32-unit element generated with 31 units | sndr_slow |
-| sampler_small_boost | tests/faults/sampler_small_boost.patch: the bootstrap capacitor drawn 8 um on a side, not 18 um | sndr_slow |
 | logic_step_index | tests/faults/logic_step_index.patch: the binary steps indexed from 10 - cycle | logic_bench |
 | layout_crossed_gate | tests/faults/layout_crossed_gate.patch: one half of the NMOS cross-quad with its gates on inn | lvs (signoff/comparator.toml) |
 

@@ -580,3 +580,67 @@ build/scratch/late_fast_low_8.0, not a bench). So the rest at the fast corners i
 state. It comes from the conversion's own dynamics, which neither block run sees: the DAC steps in
 the shorter high phase of the 55% duty cycle, or the decisions on the macro with its drivers. We
 did not run a check that separates the two.
+
+## Drawn sampler
+
+### MIM landings too close to the bottom plates
+
+The first drawing landed ct and gs on met3 pads 0.3 um from the bottom plates of XCB and XCR.
+KLayout's deck wants 1.2 um from a bottom plate to other met3 (capm.2b) and Magic 1.34 um from
+capm (capm.11); the pads were also under the met3 minimum area and short of the via3 enclosure.
+The landings are now 0.5 um pads at least 1.2 um from each plate, reached on met4 tabs, and XCR
+moved right to make room for the gs landing. The taps' contacts were also off the 5 nm grid where
+a tap's middle fell on an odd nanometre, so each tap's end is trimmed to put its middle on the grid.
+
+### Gate stress on the extracted sampler
+
+On the schematic the largest gate voltage of sampler_ron stays 21 to 33 mV inside VDD + 0.1 V.
+The first drawing (g between hs and jg on the first channel, between jg and cb on the second)
+gave -0.089 V of margin at typical. When track starts, g, which only the minimum XMGD1/XMGD2 stack
+holds, dipped 90 mV below vss as jg and cb moved beside it, and XMCH's gate came 1.99 V from its
+source or drain; late, between smp and hs, rose to 1.90 V. With g and late moved between quiet
+tracks (vdd, gs, cb, vss), g dips 37 mV at typical and 57 mV at slow, and the margin is -0.029,
+-0.037, -0.007 and -0.005 V at typical, slow, fast and fast_low (extracted, build/signoff_sampler
+at 584e7c4). XMCH is still the device that sets it. The margin is a plan budget that signoff prints
+but does not gate, and it stays open in signoff/pending. A stronger hold-down of g or a vss line
+beside g's column are the next things to try.
+
+### Feedthrough from vin to the held plate
+
+The first two drawings ran top on the last track of each channel, beside vin. sampler_hold's step
+of the held difference when the inputs swap in hold went from 0.0003 LSB on the schematic to 0.050
+to 0.070 LSB extracted. top now takes the first track of each channel, next to smpb, which does
+not move in hold, and its coupling to vin fell to 0.23 fF. The feedthrough is 0.019 to 0.027 LSB
+(build/signoff_sampler at 584e7c4).
+
+### The droop row judged on the schematic
+
+With the cdac listed as a cell without a layout, signoff judged sampler_droop as met on the
+schematic and failed it, although the sampler in the bench was the extracted one. The arrays are
+the bench's load, so signoff/sampler.toml reads circuits/cdac.spice through spice.include and lists
+the sampler alone. The cdac's own drawing and configuration will replace this.
+
+### No drawn slip turns a row
+
+The planted sampler fault used to shrink XCB in the schematic, which no bench reads once the
+sampler is drawn. Its drawn replacement must be something LVS cannot see, and we found no such slip
+of a credible size that turns either row.
+
+- sampler_droop is the difference of the two samplers' droops with the whole range across the open
+  switches. Only leakage between vin and top changes it. A stray capacitor carries no current, and
+  nothing in sampler_hold moves during the droop window, so a coupling of the held plate to any
+  node of the cell moves both plates alike and cancels. The layout levers that LVS misses are the
+  fingering and the junction areas. On the schematic at fast_low, XMN in four 0.5 um fingers gives
+  0.047 LSB (two 1 um fingers 0.005 LSB, one 2 um finger 0.012 LSB), and 100 um2 more n+ on top
+  adds 0.044 LSB, so turning the row takes about 220 um2 of drain diffusion.
+- sndr_slow reads the sampler through its on-resistance block run. On the schematic at slow, extra
+  gs load to vss of 50, 100, 130 and 150 fF gives 60.32, 58.80, 30.79 and 9.88 dB against 60.33 dB,
+  and 170 fF leaves the switch open at the end of the block run's track, so that bench stops with an
+  error rather than a figure (build/gsfault). A met2 plate of gs under XCB over a met1 plate of
+  smpb (40.7 fF to smpb, 26.8 fF to cb) gave 60.31 dB against 60.34 dB clean on the extracted
+  sampler of 2bce039 (build/scratch_fault/build/sndr_fault, build/sndr_clean). A gs stray of about
+  120 fF, over 1 mm of met1, would be needed.
+- A gate capacitor on gs with both sides on vss, which might have passed as a shorted dummy, is
+  compared by LVS: netgen reports the extra nfet gates on gs.
+
+The fault is open in signoff/pending.

@@ -161,7 +161,6 @@ def draw(canvas):
     a4, x = strip(c, "nfet_01v8", x + STRIP_GAP, row_a, ["XMBOT"], ["vin", "cb"])
     a5, x = strip(c, "nfet_01v8", x + STRIP_GAP, row_a, ["XMGS2", "XMGS1"], ["vss", None, "gs"])
     a6, x = strip(c, "nfet_01v8", x + STRIP_GAP, row_a, ["XMN", "XMN"], ["vin", "top", "vin"])
-    row_a_end = x
     for device, index in ((a1, 1), (a2, 1), (a3, 0), (a5, 0)):
         li_to(c, device.regions[index], rail_y, (device.bottom + device.top) // 2)
 
@@ -333,7 +332,13 @@ def draw(canvas):
     for net in ("g", "gs", "cb", "jg", "hs", "late", "smpb"):
         c.label(net, between[net], one.y[net], "met1")
     c.label("ct", ct_up, well_mid, "met1")
-    return locals()
+
+
+def check_fingers(canvas):
+    for name, (kind, w, l, fingers) in SIZES.items():
+        drawn = canvas.fingers.get(name, 0)
+        if drawn != fingers:
+            raise SystemExit(f"{name}: {drawn} fingers drawn, {fingers} in the table")
 
 
 def main():
@@ -342,6 +347,7 @@ def main():
     args = parser.parse_args()
     canvas = Canvas("sampler")
     draw(canvas)
+    check_fingers(canvas)
     os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
     canvas.write(args.gds)
     box = canvas.cell.dbbox()

@@ -601,7 +601,8 @@ holds, dipped 90 mV below vss as jg and cb moved beside it, and XMCH's gate came
 source or drain; late, between smp and hs, rose to 1.90 V. With g and late moved between quiet
 tracks (vdd, gs, cb, vss), g dips 37 mV at typical and 57 mV at slow, and the margin is -0.029,
 -0.037, -0.007 and -0.005 V at typical, slow, fast and fast_low (extracted, build/signoff_sampler
-at 584e7c4). XMCH is still the device that sets it. The margin is a plan budget that signoff prints
+at 584e7c4). XMCH is still the device that sets it: at typical, 0.2 ns after smp starts to rise,
+cb has risen 95 mV, ct follows it to 1.888 V, 88 mV above vdd, and g is 37 mV below vss. The margin is a plan budget that signoff prints
 but does not gate, and it stays open in signoff/pending. A stronger hold-down of g or a vss line
 beside g's column are the next things to try.
 

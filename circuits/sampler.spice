@@ -16,7 +16,7 @@ XIP smpb smp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3612 as=0.2394 p
 * BOOTSTRAP CAPACITOR
 * Charged to VDD between ct and VSS in hold, moved onto the input in track.
 XCB ct cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ about 0.7 pF, keeps 0.8 VDD of drive at 1.5 V in, 1.62 V
-XMCH ct g vdd ct sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.86 as=0.86 pd=4.86 ps=4.86 $ recharges ct in hold; well on ct
+XMCH ct g vdd ct sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.5 as=1.5 pd=8 ps=8 $ recharges ct in hold; three 1.5 um fingers hold ct near VDD as track starts, wider leaks ct away at ff; well on ct
 XMBG cb hs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.08925 as=0.1197 pd=0.845 ps=1.41 $ long, so cb leaves the input only after g and gs are discharged
 
 * BOOTSTRAP LOOP

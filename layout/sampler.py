@@ -13,7 +13,7 @@ SIZES = {
     "XMP": ("pfet_01v8", 2.0, 0.5, 1),
     "XIN": ("nfet_01v8", 0.42, 0.15, 1),
     "XIP": ("pfet_01v8", 0.84, 0.15, 1),
-    "XMCH": ("pfet_01v8", 2.0, 0.15, 1),
+    "XMCH": ("pfet_01v8", 4.5, 0.15, 3),
     "XMBG": ("nfet_01v8", 0.42, 0.5, 1),
     "XMJ": ("pfet_01v8", 0.42, 0.15, 1),
     "XMJP": ("pfet_01v8", 0.42, 0.15, 1),
@@ -176,13 +176,13 @@ def draw(canvas):
     b4, x = strip(c, "pfet_01v8", x + STRIP_GAP, row_b, ["XDC"], ["vdd", "vdd"])
     vdd_end = x
     c2, x = strip(c, "pfet_01v8", x + WELL_GAP, row_b, ["XMR", "XMJ"], ["gs", "g", "ct"])
-    c1, x = strip(c, "pfet_01v8", x + STRIP_GAP, row_b, ["XMCH"], ["ct", "vdd"])
+    c1, x = strip(c, "pfet_01v8", x + STRIP_GAP, row_b, ["XMCH"] * 3, ["ct", "vdd", "ct", "vdd"])
     ct_end = x
     d1, x = strip(c, "pfet_01v8", x + WELL_GAP, row_b, ["XMP"], ["vin", "top"])
     row_b_end = x
 
     # TAPS AND WELLS
-    left, right = -2000, 23400
+    left, right = -2000, 25000
     centred_tap(c, "p", left + 200, 200, right - 200, 610)
     centred_tap(c, "n", 0, tap_y, vdd_end, tap_y + 410)
     centred_tap(c, "n", c2.regions[0] - 145, tap_y, ct_end, tap_y + 410)
@@ -191,7 +191,7 @@ def draw(canvas):
     well(c, c2.regions[0] - 325, tap_y - 180, ct_end + 180, row_b + 180)
     well(c, d1.regions[0] - 325, tap_y - 180, row_b_end + 180, row_b + 180)
     well_mid = tap_y + 205
-    for device, index in ((b1, 1), (b2, 1), (b3, 2), (b4, 0), (b4, 1), (c2, 2), (c1, 0)):
+    for device, index in ((b1, 1), (b2, 1), (b3, 2), (b4, 0), (b4, 1), (c2, 2), (c1, 0), (c1, 2)):
         li_to(c, device.regions[index], well_mid, (device.bottom + device.top) // 2)
 
     # FIRST CHANNEL
@@ -245,8 +245,10 @@ def draw(canvas):
     two.pad("cb", c2, 0)
     two.region("g", c2, 1)
     two.pad("jg", c2, 1)
-    two.pad("g", c1, 0)
+    for index in range(3):
+        two.pad("g", c1, index)
     two.region("vdd", c1, 1)
+    two.region("vdd", c1, 3)
     two.region("vin", d1, 0)
     two.pad("smpb", d1, 0)
     two.region("top", d1, 1)
@@ -254,7 +256,7 @@ def draw(canvas):
     # COLUMNS
     # met2 between the channels, each at its own x, landing on its net's track in each.
     between = {"smpb": 2400, "late": 3600, "hs": 4800, "jg": 6000, "g": 8400, "cb": 9900,
-               "gs": 12300, "vin": 14700, "top": 22900}
+               "gs": 12300, "vin": 14700, "top": 24400}
     for net, x in between.items():
         one.drop(net, x)
         two.drop(net, x)

@@ -602,9 +602,42 @@ source or drain; late, between smp and hs, rose to 1.90 V. With g and late moved
 tracks (vdd, gs, cb, vss), g dips 37 mV at typical and 57 mV at slow, and the margin is -0.029,
 -0.037, -0.007 and -0.005 V at typical, slow, fast and fast_low (extracted, build/signoff_sampler
 at 584e7c4). XMCH is still the device that sets it: at typical, 0.2 ns after smp starts to rise,
-cb has risen 95 mV, ct follows it to 1.888 V, 88 mV above vdd, and g is 37 mV below vss. The margin is a plan budget that signoff prints
-but does not gate, and it stays open in signoff/pending. A stronger hold-down of g or a vss line
-beside g's column are the next things to try.
+cb has risen 95 mV, ct follows it to 1.888 V, 88 mV above vdd, and g is 37 mV below vss. 
+
+The charge comes from jg. It sits at vdd in hold, and when smp rises XMJN2 joins it to cb, which
+only the long XMBG holds. cb rises about 0.1 V in 0.2 ns and XCB carries ct with it, faster than the
+2 um XMCH can pull ct back to vdd. We tried the following on the extracted netlist of 584e7c4,
+reading ct - g over the stress fixture (build/stress). The limit is 1.9 V at typical and 1.72 V at
+slow.
+
+| change | typical (V) | slow (V) |
+|---|---|---|
+| none | 1.929 | 1.757 |
+| 30 fF from cb to vss | 1.909 | |
+| 100 fF from cb to vss | 1.887 | |
+| 130 fF from cb to vss | | 1.717 |
+| 200 fF from cb to vss | | 1.709 |
+| XMBG 1/0.5 um | 1.914 | |
+| XMGD1 and XMGD2 0.84 um | 1.921 | 1.743 |
+| the same with 130 fF on cb | | 1.697 |
+| XMCH 4 um | | 1.721 |
+| XMCH 6 um | | 1.702 |
+
+A capacitor on cb was then drawn as a second MIM (XCS, 5.8 um x 18 um, about 0.2 pF to vss)
+sharing XCB's bottom plate. It failed at the other edge: when hold starts, g falls within a
+nanosecond while cb, now held by its own capacitance, leaves the input only through XMBG, so ct
+stays high. ct - g reached 2.26 V at typical and the margin fell to -0.364, -0.461, -0.241 and
+-0.275 V at the four corners (build/signoff_xcs, not committed). The drawing also broke met4 spacing
+and the via3 grid.
+
+Widening XMCH works at both edges, since it only pulls ct to vdd while g is low. At 6 um, in three
+2 um fingers, the margin is +0.023, +0.003, +0.019 and +0.027 V (build/signoff_mch6, not
+committed), but XMCH then leaks ct away during track at ff, and the drive at 1.5 V falls to
+0.7995 VDD at fast_low, below the 0.8 VDD rule of the bootstrap capacitor. XMCH is now three
+1.5 um fingers (4.5 um). The margin is +0.012, +0.0027, +0.019 and +0.027 V at typical, slow,
+fast and fast_low, the drive at fast_low 0.811 VDD and the on-resistance there 856 ohm (extracted,
+build/signoff_sampler_xmch at cbfa445). At slow the margin is 2.7 mV with 4.5 um and with 6 um
+alike, so another gate sets it there, and which one has not been read out yet.
 
 ### Feedthrough from vin to the held plate
 
@@ -645,3 +678,12 @@ of a credible size that turns either row.
   compared by LVS: netgen reports the extra nfet gates on gs.
 
 The fault is open in signoff/pending.
+
+Two more slips were drawn and extracted in scratch copies, of 7ae7614 (build/fault4) and of cbfa445
+(build/fault5).
+XMN in four 0.5 um fingers with top on the three outer diffusions passes LVS, since netgen merges
+the parallel fingers, and gives 0.0035, 0.0027, 0.048 and 0.047 LSB of droop at typical, slow, fast
+and fast_low. Adding XMP in two 1 um fingers with top outside gives 0.0044, 0.0033, 0.049 and 0.048
+LSB, so the PMOS adds nothing. Both leave the 0.1 LSB row met. The four narrow fingers raise the
+on-resistance at slow from 764 to 891 ohm. sndr_slow was not run on it, because 891 ohm on the
+8.5 pF top plate still settles in about 200 time constants of the 1.5 us track.

@@ -65,3 +65,7 @@ before XMCH was widened (584e7c4, build/signoff_sampler) had -0.029, -0.037, -0.
 there (doc/failures.md, "Drawn sampler"). The wider XMCH leaks ct away in track at ff, so the
 drive at fast_low fell from 0.841 to 0.811 and the on-resistance there rose from 793 to 856 ohm.
 The clock energy grows by 27 to 46%, which has not been split by net yet.
+
+sndr at slow, with this extracted sampler and the other blocks on their schematics, is 60.33 dB
+against 60.34 dB with the drawing of 584e7c4 (`signoff sim signoff/donut_sar.toml sndr --corner
+slow`, cbfa445, build/sndr_xmch). The whole donut_sar sign-off was not run.

@@ -67,5 +67,5 @@ drive at fast_low fell from 0.841 to 0.811 and the on-resistance there rose from
 The clock energy grows by 27 to 46%, which has not been split by net yet.
 
 sndr at slow, with this extracted sampler and the other blocks on their schematics, is 60.33 dB
-against 60.34 dB with the drawing of 584e7c4 (`signoff sim signoff/donut_sar.toml sndr --corner
+against 60.34 dB with the drawing of 2bce039 (build/sndr_clean) (`signoff sim signoff/donut_sar.toml sndr --corner
 slow`, cbfa445, build/sndr_xmch). The whole donut_sar sign-off was not run.

@@ -23,7 +23,7 @@ setup:
 
 # BUILD
 build: circuits/cdac.spice build/rtl/sar_ctrl.vvp build/flow/sar_ctrl.v build/gds/comparator.gds \
-       build/gds/cdac.gds
+       build/gds/cdac.gds build/gds/sampler.gds
 
 circuits/cdac.spice: circuits/make_cdac.py
 	$(PYTHON) $<
@@ -72,6 +72,8 @@ plot: setup
 	$(PYTHON) scripts/plot_preamp.py build/signoff/donut_sar.sim.cmp_wave/spec/cmp_wave/typical/preamp.txt doc/preamp_nodes.png
 	$(MAKE) layout
 	$(PYTHON) scripts/plot_layout.py build/gds/comparator.gds doc/comparator_layout.png
+	$(PYTHON) scripts/plot_layout.py build/gds/cdac.gds doc/cdac_layout.png
+	$(PYTHON) scripts/plot_layout.py build/gds/sampler.gds doc/sampler_layout.png
 
 # TESTS
 test: setup build
@@ -81,17 +83,21 @@ signoff: setup build
 	signoff run $(CONFIG)
 
 # LAYOUT
-# Every bench of signoff/donut_sar.toml simulates the extracted comparator and arrays, so build
-# draws them too. make layout always draws both again, as the layout faults' builds need.
+# Every bench of signoff/donut_sar.toml simulates the extracted comparator, arrays and sampler, so
+# build draws them too. make layout always draws every block again, as the layout faults' builds need.
 build/gds/comparator.gds: layout/comparator.py layout/draw.py
 	$(PYTHON) layout/comparator.py $@
 
 build/gds/cdac.gds: layout/cdac.py layout/draw.py
 	$(PYTHON) layout/cdac.py $@
 
+build/gds/sampler.gds: layout/sampler.py layout/draw.py
+	$(PYTHON) layout/sampler.py $@
+
 layout: setup
 	$(PYTHON) layout/comparator.py build/gds/comparator.gds
 	$(PYTHON) layout/cdac.py build/gds/cdac.gds
+	$(PYTHON) layout/sampler.py build/gds/sampler.gds
 
 # MODEL
 model: setup build

@@ -231,6 +231,12 @@ def via2(canvas, x, y):
     canvas.square("met3", x, y, 330)
 
 
+def via3(canvas, x, y):
+    canvas.square("via3", x, y, 200)
+    canvas.square("met3", x, y, 330)
+    canvas.square("met4", x, y, 330)
+
+
 def tap(canvas, kind, x0, y0, x1, y1, rail=False):
     """Tap from (x0, y0) to (x1, y1) with contacts along its longer side, li over them, and a met1
     rail over a horizontal one when asked."""

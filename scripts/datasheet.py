@@ -8,9 +8,14 @@ import re
 import subprocess
 import tomllib
 from dataclasses import dataclass, field
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from donut_sar import model, ratios  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "donut_sar.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 RTL = ROOT / "rtl" / "sar_ctrl.sv"
@@ -513,7 +518,7 @@ def figure_or(figures, name, digits=4):
 
 
 class Run:
-    def __init__(self, folder, comparator):
+    def __init__(self, folder, comparator, blocks=None):
         self.folder = Path(folder)
         if not self.folder.is_dir():
             raise DatasheetError(f"run folder is missing: {self.folder}")
@@ -522,6 +527,13 @@ class Run:
         self.report = read_report(self.folder / "report.json")
         self.comparator = read_report(Path(comparator) / "report.json") if comparator else None
         self.comparator_folder = comparator
+        self.blocks = {}
+        for name, block in (blocks or {}).items():
+            block = Path(block)
+            report = read_report(block / "report.json")
+            values = (read_values(block / "spec" / "values.csv")
+                      if (block / "spec" / "values.csv").is_file() else [])
+            self.blocks[name] = (block, report, values)
 
     def log(self, bench, corner, name="command.log"):
         path = self.folder / "spec" / bench / corner / name
@@ -530,6 +542,79 @@ class Run:
     def benches(self):
         spec = self.folder / "spec"
         return sorted(path.name for path in spec.iterdir() if path.is_dir())
+
+
+UNIT_LINE = re.compile(r"^# model parameter: unit capacitor ([0-9.]+) fF", re.MULTILINE)
+PLATE_LINE = re.compile(r"^# model parameter: (whole top-plate parasitic [PN] .*?) \(", re.MULTILINE)
+
+
+def unit_capacitor(run, corner):
+    """One unit's capacitance in farads from the adc log's model parameters, or None."""
+    path = run.folder / "spec" / "adc" / corner / "command.log"
+    if not path.is_file():
+        return None
+    match = UNIT_LINE.search(path.read_text())
+    return float(match.group(1)) * 1e-15 if match else None
+
+
+def plate_lines(run, corner):
+    path = run.folder / "spec" / "adc" / corner / "command.log"
+    return PLATE_LINE.findall(path.read_text()) if path.is_file() else []
+
+
+BLOCK_ROWS = {"cdac": "cdac_top_parasitic", "sampler": "sampler_droop"}
+
+
+def drawn_block_rows(run):
+    rows = []
+    for name, (folder, report, values) in run.blocks.items():
+        figures = report.get("figures", {}) if report else {}
+        checks = report.get("checks", {}) if report else {}
+        own = [value for value in values
+               if value.netlist == "layout" and value.row == BLOCK_ROWS.get(name)]
+        spread = (f"{show(min(v.value for v in own))} to {show(max(v.value for v in own))} "
+                  f"{own[0].unit} ({own[0].row})" if own else NOT_RUN)
+        rows.append([name, f"`{project_folder(folder)}`",
+                     f"{show(figures[name + '.area_um2'])} um2" if name + ".area_um2" in figures
+                     else NOT_RUN,
+                     f"{show(figures[name + '.wiring_fF'])} fF" if name + ".wiring_fF" in figures
+                     else NOT_RUN,
+                     checks.get("drc", {}).get("status", NOT_RUN),
+                     checks.get("lvs", {}).get("status", NOT_RUN), spread,
+                     report.get("verdict", NOT_RUN) if report else NOT_RUN])
+    return rows
+
+
+def array_section(run, corners, typical):
+    text = ["## Drawn blocks", "",
+            "The arrays and samplers are drawn like the comparator, each signed off on its own "
+            "extracted layout by its own configuration. The run folders sit beside this one.", ""]
+    text += table(["block", "run", "area", "extracted wiring", "DRC", "LVS",
+                   "own row at the corners", "verdict"], drawn_block_rows(run))
+    text += ["", "## Capacitor array", ""]
+    netlist = run.folder / "netlists" / "cdac.spice"
+    unit = unit_capacitor(run, typical)
+    if not netlist.is_file() or unit is None:
+        return text + [f"The extracted array or the unit capacitor at {typical} is {NOT_RUN}.", ""]
+    try:
+        found = ratios.element_ratios(netlist, unit)
+    except model.ModelInputError as error:
+        raise DatasheetError(str(error))
+    text += ["Each element's capacitance is its units at the corner's value plus its extracted "
+             "coupling to the top plate. The error is against the ideal binary and segment "
+             f"weights, with the array scaled to the ideal total (extracted, {typical}, "
+             f"`{project_folder(netlist)}`).", ""]
+    text += table(["element", "units", "coupling (fF)", "effective units", "error (units)",
+                   "error (ppm)"],
+                  [[ratio.element, ratio.units, f"{ratio.coupling_f * 1e15:.2f}",
+                    f"{ratio.effective:.4f}", f"{ratio.error_units:+.4f}",
+                    f"{ratio.error_ppm:+.0f}"] for ratio in found])
+    text += ["", "The whole top plate beyond its units and element couplings, as the model "
+             "takes it from the charge block run of the macro's netlist at each corner:", ""]
+    for corner in corners:
+        lines = plate_lines(run, corner)
+        text += [f"- {corner}: " + ("; ".join(lines) if lines else NOT_RUN)]
+    return text + [""]
 
 
 # DATASHEET
@@ -820,7 +905,7 @@ def write_datasheet(run, output, plots):
     figures = run.comparator.get("figures", {}) if run.comparator else {}
     checks = run.comparator.get("checks", {}) if run.comparator else {}
     text += ["## Comparator", "",
-             f"The comparator is the one drawn block. Its own sign-off run "
+             f"The comparator's own sign-off run "
              f"(`{project_folder(run.comparator_folder)}`) gives:", ""]
     text += table(["figure", "value"], [
         ["area", f"{show(figures['comparator.area_um2'])} um2"
@@ -846,6 +931,8 @@ def write_datasheet(run, output, plots):
              "schematic, not from this run folder.", "",
              f"![Drawn comparator]({plots['layout']})", "",
              "The layout plot is made by `make plot` from build/gds/comparator.gds.", ""]
+
+    text += array_section(run, corners, typical)
 
     # CPU TIME
     text += ["## CPU time", "",
@@ -937,10 +1024,11 @@ def main():
     arguments = parser.parse_args()
 
     comparator = arguments.comparator or Path(arguments.run).parent / "comparator"
+    blocks = {name: Path(arguments.run).parent / name for name in ("cdac", "sampler")}
     plots = {"transfer": arguments.transfer, "spectrum": arguments.spectrum,
              "preamp": arguments.preamp, "layout": arguments.layout}
     try:
-        run = Run(arguments.run, comparator)
+        run = Run(arguments.run, comparator, blocks)
         commit, source = write_datasheet(run, arguments.output, plots)
     except DatasheetError as error:
         raise SystemExit(f"datasheet: {error}")

@@ -180,3 +180,35 @@ def test_run_folder_is_named_inside_its_clone(tmp_path):
 def test_run_folder_outside_any_clone_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.project_folder(tmp_path)
+
+
+# CAPACITOR ARRAY
+
+def array_run(tmp_path, netlist=True, unit_line="# model parameter: unit capacitor 10.0000 fF (typical)"):
+    log = tmp_path / "spec" / "adc" / "typical" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(unit_line + "\n")
+    if netlist:
+        (tmp_path / "netlists").mkdir()
+        (tmp_path / "netlists" / "cdac.spice").write_text((CASES / "cdac_small.spice").read_text())
+    run = datasheet.Run.__new__(datasheet.Run)
+    run.folder = tmp_path
+    run.blocks = {}
+    return run
+
+
+def test_array_section_reads_units_and_coupling(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "project_folder", lambda folder: "build/run")
+    text = "\n".join(datasheet.array_section(array_run(tmp_path), ["typical"], "typical"))
+    assert datasheet.unit_capacitor(array_run(tmp_path / "again"), "typical") == pytest.approx(1e-14)
+    assert "| e0 | 1 | 1.00 | 1.1000 |" in text
+    assert "| e1 | 2 | 0.50 | 2.0500 |" in text
+
+
+def test_array_section_without_netlist_or_unit(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "project_folder", lambda folder: "build/run")
+    for run in (array_run(tmp_path / "a", netlist=False),
+                array_run(tmp_path / "b", unit_line="# model parameter: unit capacitor garbled")):
+        text = "\n".join(datasheet.array_section(run, ["typical"], "typical"))
+        assert "| e0 |" not in text
+        assert datasheet.NOT_RUN in text

@@ -46,3 +46,34 @@ def test_netlist_without_wiring_fails(tmp_path):
     path.write_text(".subckt comparator a b\n.ends comparator\n")
     with pytest.raises(SystemExit, match="no wiring"):
         wiring_table.read_wiring(path)
+
+
+
+def test_clk_counted_apart_from_the_equivalent():
+    totals = wiring_table.read_wiring(CASES / "wiring_coupling.spice")
+    assert totals["clk"] == pytest.approx(2.55)
+    equivalent, _ = wiring_table.summary(totals)
+    assert equivalent == pytest.approx(0.54 * (2.0 + 1.86) + 0.12 + 0.115 + 0.235)
+
+
+def test_clk_row_printed(capsys, monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["wiring_table", str(CASES / "wiring_coupling.spice")])
+    wiring_table.main()
+    out = capsys.readouterr().out
+    assert "| clk (cclk driver) | 1.00 | 2.55 |" in out
+    assert "rail_to_rail_fF = 2.55, with clk = 5.10" in out
+
+
+def test_unequal_couplings_listed_with_sign():
+    capacitors = wiring_table.read_capacitors(CASES / "wiring_coupling.spice")
+    rows = {(pair, net): (first, second) for pair, net, first, second in wiring_table.unequal(capacitors)}
+    assert rows[(("xp", "xn"), "clk")] == pytest.approx((0.30, 0.25))
+    assert rows[(("xp", "xn"), "inn>xp, inp>xn")] == pytest.approx((0.20, 0.10))
+    assert (("xp", "xn"), "inp>xp, inn>xn") not in rows
+
+
+def test_coupling_under_the_limit_is_not_listed():
+    capacitors = wiring_table.read_capacitors(CASES / "wiring_coupling.spice")
+    nets = [net for _, net, _, _ in wiring_table.unequal(capacitors)]
+    assert "phaseb" not in nets
+    assert not any(net.startswith("xp") or net == "xn" for net in nets)

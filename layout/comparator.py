@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from layout.draw import Canvas, gap_pad, mcon, poly_pad, tap, transistor, via, via2, well  # noqa: E402
+from layout.draw import Canvas, gap_pad, mcon, poly_pad, tap, transistor, via, via2, via3, well  # noqa: E402
 
 # SIZES
 # name: (kind, total w, l, fingers), as in circuits/comparator.spice
@@ -109,15 +109,15 @@ def bridge(canvas, lower, upper, index):
 
 
 def crossed_tracks(canvas, upper, lower, a_left, a_right, b_left, b_right):
-    """Net a runs on the upper track left of the axis and the lower one right of it, over a met3
-    jumper; net b runs on the lower track left and the upper one right, through a met1 jog."""
-    left, right, jog = -350, 950, 300
+    """Net a runs on the upper track left of the axis and the lower one right of it, over a met2
+    jumper; net b runs on the lower track left and the upper one right, through a met1 jog on the
+    axis."""
+    left, right, jog = -415, 415, 0
     hline(canvas, "met1", a_left, left + 160, upper, 230)
     for x, y in ((left, upper), (right, lower)):
         via(canvas, x, y)
-        via2(canvas, x, y)
-    hline(canvas, "met3", left - 165, right + 165, upper, 330)
-    vline(canvas, "met3", right, lower - 165, upper + 165, 330)
+    hline(canvas, "met2", left - 160, right + 160, upper, 260)
+    vline(canvas, "met2", right, lower - 130, upper + 130, 320)
     hline(canvas, "met1", right - 160, a_right, lower, 230)
     hline(canvas, "met1", b_left, jog + 115, lower, 230)
     vline(canvas, "met1", jog, lower - 115, upper + 115, 230)
@@ -132,7 +132,8 @@ def draw(canvas):
     # axis stay far from both alike.
     xp_x, xn_x = -7600, 7600
     inp_x, inn_x = -3100, 3100
-    bundle = {"phase": -1360, "rstg": -860, "oneway": 1400, "clk": 500, "onewayb": 1060}
+    bundle = {"phase": -1360, "rstg": -860, "oneway": 1600, "clk": 0, "onewayb": 1060}
+    rim = 8200
 
     # PMOS CROSS-QUAD
     # Rows a (upper) and b (lower) hold the halves A B and B A, so each device's centroid is the
@@ -223,6 +224,7 @@ def draw(canvas):
         mcon(c, x, y, pad=False)
     hline(c, "met1", precharge_p.pads[0][0] - 145, precharge_n.pads[0][0] + 145, clk_y_top, 230)
     via(c, bundle["clk"], clk_y_top)
+    via2(c, bundle["clk"], clk_y_top)
     for x, y in ((xp_x, tail_y + 210), (xn_x, tail_y + 210)):
         stack_via(c, x, y)
 
@@ -272,7 +274,8 @@ def draw(canvas):
     for x in (r[1], r[3]):
         for y in (upper, lower):
             mcon(c, x, y, pad=False)
-    crossed_tracks(c, upper, lower, r[1] - 145, xn_x + 160, xp_x - 160, r[3] + 145)
+    # The upper stubs run out to +-1.8 um, so every riser of the bundle crosses xp and xn alike.
+    crossed_tracks(c, upper, lower, -1800, xn_x + 160, xp_x - 160, 1800)
     via(c, xn_x, lower)
     via(c, xp_x, lower)
     for x in (r[0], r[2], r[4]):
@@ -283,25 +286,33 @@ def draw(canvas):
         li_to(c, x, d_middle, ns_y)
     hline(c, "li", r[0] - 85, r[4] + 85, ns_y, 170)
 
-    # inputs between the quads: inn on met1 to the left halves, inp on li to the right halves
+    # INPUT STRAPS
+    # Between the quads the left gates are inn and the right ones inp. Each side gathers its gates on
+    # li and crosses the axis on met1 to the other side's column, inn on the upper track and inp on
+    # the lower, which continues to the edges as both pins.
     gate_b = [row_b.gate_x(i) for i in range(6)]
     gate_c = [row_c.gate_x(i) for i in range(4)]
     gate_d = [row_d.gate_x(i) for i in range(4)]
-    for x in gate_b[1:3]:
-        mcon(c, x, pad_b, pad=False)
-    for x in gate_c[:2]:
-        mcon(c, x, pad_c, pad=False)
-    hline(c, "met1", gate_b[1] - 145, inn_x + 160, pad_b, 230)
-    hline(c, "met1", gate_c[0] - 145, gate_c[1] + 145, pad_c, 230)
-    vline(c, "met1", gate_c[0], pad_c, pad_b, 230)
-    via(c, inn_x, pad_b)
-    middle = (pad_b + pad_c) // 2
-    for x in gate_b[3:5]:
-        li_to(c, x, pad_b, middle)
-    for x in gate_c[2:]:
-        li_to(c, x, pad_c, middle)
-    hline(c, "li", inp_x - 85, gate_b[4] + 85, middle, 170)
-    stack_via(c, inp_x, middle)
+    inn_y, inp_y = -655, -1025
+    for sign, y, b_gates, c_gates in ((-1, inn_y, gate_b[1:3], gate_c[:2]), (1, inp_y, gate_b[3:5], gate_c[2:])):
+        for x in b_gates:
+            li_to(c, x, pad_b, y)
+        for x in c_gates:
+            li_to(c, x, pad_c, y)
+        xs = b_gates + c_gates
+        hline(c, "li", min(xs) - 85, max(xs) + 85, y, 170)
+        inner = sign * min(abs(x) for x in xs)
+        mcon(c, inner, y, pad=False)
+    hline(c, "met1", gate_c[1] - 145, inn_x + 160, inn_y, 230)
+    hline(c, "met1", inp_x - 160, gate_c[2] + 145, inp_y, 230)
+    via(c, inp_x, inp_y)
+    via(c, inn_x, inn_y)
+    for x in (inp_x, inn_x):
+        vline(c, "met1", x, inp_y, inn_y, 320)
+    hline(c, "met1", -rim, inp_x, inp_y, 230)
+    hline(c, "met1", inn_x, rim, inp_y, 230)
+    c.pin("inp", "met1", -rim, inp_y - 115, -rim + 400, inp_y + 115)
+    c.pin("inn", "met1", rim - 400, inp_y - 115, rim, inp_y + 115)
     for x in gate_d:
         mcon(c, x, pad_d, pad=False)
     hline(c, "met1", inp_x - 160, gate_d[1] + 145, pad_d, 230)
@@ -327,10 +338,10 @@ def draw(canvas):
         tap(c, "p", min(side * 4815, side * 5225), row_d_y, max(side * 4815, side * 5225), row_c_y + nw)
     # LOGIC
     # Standard-cell pairs under the NMOS quad: NMOS on top with their poly contacts above them,
-    # PMOS below; drains join on li in the gap between them. The clk and oneway tracks run over
-    # the substrate tap strip.
+    # PMOS below; drains join on li in the gap between them. The substrate tap strip carries the
+    # row's met1 vss rail, clk runs over it on met3 and oneway above it on met1.
     vss_y = -5175
-    clk_y, oneway_y = -4860, -5270
+    clk_y, oneway_y = -5095, -4725
     n_y, p_y = -6605, -7825
     n_mid, p_mid = n_y + 210, p_y + 210
     n_bottom, p_top = n_y, p_y + 420
@@ -338,6 +349,10 @@ def draw(canvas):
     vdd_y = -8700
     tap(c, "p", -7000, vss_y - 205, -300, vss_y + 205)
     tap(c, "p", 300, vss_y - 205, 7000, vss_y + 205)
+    for x in range(-6840, 6841, 360):
+        if abs(x) > 300:
+            mcon(c, x, vss_y, pad=False)
+    hline(c, "met1", -rim, rim, vss_y, 300)
     for x in (-5020, 5020):
         li_to(c, x, row_d_y + 100, vss_y)
     tap(c, "n", -6300, vdd_y - 205, 6600, vdd_y + 205, rail=True)
@@ -433,14 +448,23 @@ def draw(canvas):
     for x, y in clk_pads:
         stack_via(c, x, y)
         vline(c, "met2", x, y, clk_y, 200)
-        via(c, x, clk_y)
-    hline(c, "met1", clk_pads[0][0] - 160, clk_pads[1][0] + 160, clk_y, 230)
-    for x, y in oneway_pads:
-        mcon(c, x, y)
-        vline(c, "met1", x, y, oneway_y, 230)
-    hline(c, "met1", oneway_pads[0][0] - 145, oneway_pads[2][0] + 145, oneway_y, 230)
-    via(c, bundle["clk"], clk_y)
+        via2(c, x, clk_y)
+    hline(c, "met3", clk_pads[0][0] - 165, clk_pads[1][0] + 165, clk_y, 300)
+    via3(c, bundle["clk"], clk_y)
+
+    # XOI2 takes oneway from XRG4's pad on li; the other two rise to the oneway track.
+    hline(c, "li", oneway_pads[1][0], oneway_pads[2][0], oneway_pads[1][1], 170)
+    for x, y in oneway_pads[:2]:
+        stack_via(c, x, y)
+        vline(c, "met2", x, y, oneway_y, 200)
+        via(c, x, oneway_y)
+    oneway_drop = 5200
+    hline(c, "met1", oneway_pads[0][0] - 160, oneway_drop + 160, oneway_y, 230)
     via(c, bundle["oneway"], oneway_y)
+    via(c, oneway_drop, oneway_y)
+    via2(c, oneway_drop, oneway_y)
+    via3(c, oneway_drop, oneway_y)
+    c.box("met3", oneway_drop - 190, oneway_y - 190, oneway_drop + 190, oneway_y + 450)
 
     # phase on met3 over the pads, from the inverter to XPH3/XPH7, XMTS2 and the tail
     pad_y = ph_n.pads[1][1]
@@ -645,36 +669,44 @@ def draw(canvas):
         hline(c, "met1", min(tie_vss, vss_region) - 145, max(tie_vss, vss_region) + 145, -15850, 230)
 
     # SUPPLY STRAPS
-    # The tap strip under the logic is li only, so the clock tracks can cross it; it is tied to the
-    # latch's vss rail at both ends. vdd rails are tied on the left.
+    # Two met2 straps join the logic rail, the latch's vss rail, the NMOS quad's taps and the
+    # limiter ties, so the logic's return current does not pass through the quad's body taps.
+    # vdd rails are tied on the left.
+    strap_top = dummy_pad_y
+    quad_tap_y = -2300
     for x in (-6300, 6300):
-        mcon(c, x, vss_y)
         via(c, x, vss_y)
         via(c, x, vss_low)
-        vline(c, "met2", x, vss_low, vss_y, 260)
+        vline(c, "met2", x, vss_low, strap_top, 260)
+        tap_x = 5020 if x > 0 else -5020
+        mcon(c, tap_x, quad_tap_y, pad=False)
+        hline(c, "met1", min(x, tap_x) - 160, max(x, tap_x) + 160, quad_tap_y, 230)
+        via(c, x, quad_tap_y)
     # Limiter gates on vss in metal. A gate tied only through the substrate would follow its
     # bounce, and LVS cannot see the difference. XLT's tie lands on the right strap. XMTP's runs
-    # down on met3 to the left NMOS dummy, and a mirrored met3 line to the right dummy keeps the
-    # preamp and latch tracks' coupling to vss the same on both sides.
+    # down on met3 and across on met2 to the left strap, and a mirrored line to the right strap
+    # keeps the preamp and latch tracks' coupling to vss the same on both sides.
     stack_via(c, 6300, xlt_pad[1])
     tie_x, tie_y = xmtp_tie
     via2(c, tie_x, tie_y)
     for x in (tie_x, -tie_x):
-        stack_via(c, x, dummy_pad_y)
-        via2(c, x, dummy_pad_y)
-        vline(c, "met3", x, dummy_pad_y, tie_y, 300)
+        via2(c, x, strap_top)
+        vline(c, "met3", x, strap_top, tie_y, 300)
+        strap = -6300 if x < 0 else 6300
+        hline(c, "met2", min(x, strap) - 130, max(x, strap) + 130, strap_top, 260)
 
     via(c, -5800, vdd_y)
     via(c, -5800, vdd_low)
     vline(c, "met2", -5800, vdd_low, vdd_y, 260)
 
     # BUNDLE
-    # phase, rstg, oneway, clk and onewayb rise from the logic to the tail and precharge.
+    # phase, rstg, oneway, clk and onewayb rise from the logic to the tail and precharge, clk on
+    # met3 up the axis over the met2 jumpers of both crossings.
     tail_pad_y = tail.pads[0][1]
-    via2(c, bundle["phase"], tail_pad_y)
-    vline(c, "met3", bundle["phase"], tail_n.pads[0][1], tail_pad_y, 300)
+    via2(c, bundle["phase"], pad_y)
+    vline(c, "met2", bundle["phase"], pad_y, tail_pad_y, 200)
     vline(c, "met2", bundle["oneway"], oneway_y, oneway_jog, 200)
-    vline(c, "met2", bundle["clk"], clk_y, clk_y_top, 200)
+    vline(c, "met3", bundle["clk"], clk_y, clk_y_top, 300)
     # rstg crosses the logic on met3 and rises at XMTC's own x, between phase and oneway
     stack_via(c, nor_n.regions[0], track1)
     via2(c, nor_n.regions[0], track1)
@@ -682,10 +714,14 @@ def draw(canvas):
     c.box("met3", reset_p.gate_x(0) - 165, reset_low - 150, reset_n.gate_x(0) + 165, track1 + 150)
     via2(c, rstg_up, track1)
     vline(c, "met2", rstg_up, track1, tail_pad_y, 200)
+    # onewayb crosses to the bundle on met3 over the pads, so it rises where xp and xn are alike.
     stack_via(c, onewayb_x, -7005)
-    vline(c, "met2", onewayb_x, -7005, tail_pad_y, 200)
-    via(c, onewayb_x, tail_pad_y)
-    hline(c, "met1", mode.pads[0][0] - 160, onewayb_x + 160, tail_pad_y, 230)
+    vline(c, "met2", onewayb_x, -7005, pad_y, 200)
+    via2(c, onewayb_x, pad_y)
+    hline(c, "met3", bundle["onewayb"] - 165, onewayb_x + 165, pad_y, 300)
+    via2(c, bundle["onewayb"], pad_y)
+    vline(c, "met2", bundle["onewayb"], pad_y, tail_pad_y, 200)
+    hline(c, "met2", bundle["onewayb"] - 100, mode.pads[0][0], tail_pad_y, 260)
 
     # LABELS
     labels = [
@@ -693,8 +729,8 @@ def draw(canvas):
         ("oneway", 1000, oneway_y, "met1"), ("q", q_label[0], q_label[1], "met1"),
         ("vddp", 0, rail_y, "met1"), ("vdd", 0, vdd_y, "met1"), ("vss", 0, vss_low, "met1"),
         ("xp", xp_x, 0, "met2"), ("xn", xn_x, 0, "met2"), ("ps", 0, 4000, "li"), ("ns", 0, -5500, "li"),
-        ("phase", bundle["phase"], 0, "met2"), ("phaseb", 0, -9000, "met2"), ("rstg", rstg_x, 0, "met2"),
-        ("onewayb", onewayb_x, 0, "met2"), ("ph3", detector_p.regions[0], -8000, "met2"),
+        ("phase", bundle["phase"], 0, "met2"), ("phaseb", 0, -9000, "met2"), ("rstg", bundle["rstg"], 0, "met2"),
+        ("onewayb", bundle["onewayb"], 0, "met2"), ("ph3", detector_p.regions[0], -8000, "met2"),
         ("lt", 0, lt_y, "met1"), ("lp", left.regions[1], p_mid, "li"), ("ln", right.regions[0], p_mid, "li"),
         ("lpb", inv_left_n.regions[2], -15200, "li"), ("lnb", inv_right_n.regions[0], -15200, "li"),
         ("qb", (nand_p.regions[3] + nand_n.gate_x(1)) // 2, qb_y, "met1"),
@@ -702,6 +738,26 @@ def draw(canvas):
     ]
     for net, x, y, layer in labels:
         c.label(net, x, y, layer)
+
+    # PINS AND BOUNDARY
+    # The supplies run across the cell as met1 straps with a pin at each end. inp and inn leave
+    # at the side edges, which face the arrays; q, clk and oneway leave at the SR latch's end,
+    # which faces the controller.
+    bottom = vdd_low - 450
+    for net, y, width in (("vddp", rail_y, 370), ("vdd", vdd_y, 370), ("vss", vss_y, 300),
+                          ("vss", vss_low, 370), ("vdd", vdd_low, 370)):
+        hline(c, "met1", -rim, rim, y, width)
+        for x0 in (-rim, rim - 400):
+            c.pin(net, "met1", x0, y - width // 2, x0 + 400, y + width // 2)
+    q_x = nand_p.regions[1]
+    via(c, q_x, q_y)
+    vline(c, "met2", q_x, bottom, q_y, 200)
+    c.pin("q", "met2", q_x - 100, bottom, q_x + 100, bottom + 400)
+    for net, x, y in (("clk", bundle["clk"], clk_y), ("oneway", oneway_drop, oneway_y)):
+        vline(c, "met4", x, bottom, y, 330)
+        c.pin(net, "met4", x - 165, bottom, x + 165, bottom + 400)
+    top = c.cell.bbox().top
+    c.box("boundary", -rim, bottom, rim, top)
     return row_a
 
 

@@ -21,6 +21,14 @@ LAYERS = {
     "via2": (69, 44),
     "met3": (70, 20),
     "met3_label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met1_pin": (68, 16),
+    "met2_pin": (69, 16),
+    "met3_pin": (70, 16),
+    "met4_pin": (71, 16),
+    "boundary": (235, 4),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
@@ -84,6 +92,11 @@ class Canvas:
 
     def label(self, net, x, y, layer="met1"):
         self.cell.shapes(self.index[layer + "_label"]).insert(db.Text(net, db.Trans(x, y)))
+
+    def pin(self, net, layer, x0, y0, x1, y1):
+        """Pin shape and its label on a metal layer."""
+        self.box(layer + "_pin", x0, y0, x1, y1)
+        self.label(net, (x0 + x1) // 2, (y0 + y1) // 2, layer)
 
     def close_gaps(self, layer, gap, keep_out=None):
         """Merge pieces of a layer closer than its spacing rule; keep_out is a layer it must not grow into."""
@@ -221,6 +234,12 @@ def via2(canvas, x, y):
     canvas.square("via2", x, y, 200)
     canvas.box("met2", x - 185, y - 145, x + 185, y + 145)
     canvas.square("met3", x, y, 330)
+
+
+def via3(canvas, x, y):
+    canvas.square("via3", x, y, 200)
+    canvas.square("met3", x, y, 380)
+    canvas.square("met4", x, y, 330)
 
 
 def tap(canvas, kind, x0, y0, x1, y1, rail=False):

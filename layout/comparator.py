@@ -341,7 +341,7 @@ def draw(canvas):
     # PMOS below; drains join on li in the gap between them. The substrate tap strip carries the
     # row's met1 vss rail, clk runs over it on met3 and oneway above it on met1.
     vss_y = -5175
-    clk_y, oneway_y = -5095, -4725
+    clk_y, oneway_y = -4800, -4725
     n_y, p_y = -6605, -7825
     n_mid, p_mid = n_y + 210, p_y + 210
     n_bottom, p_top = n_y, p_y + 420
@@ -352,7 +352,7 @@ def draw(canvas):
     for x in range(-6840, 6841, 360):
         if abs(x) > 300:
             mcon(c, x, vss_y, pad=False)
-    hline(c, "met1", -rim, rim, vss_y, 300)
+    hline(c, "met1", -7000, 7000, vss_y, 300)
     for x in (-5020, 5020):
         li_to(c, x, row_d_y + 100, vss_y)
     tap(c, "n", -6300, vdd_y - 205, 6600, vdd_y + 205, rail=True)
@@ -703,8 +703,14 @@ def draw(canvas):
     # phase, rstg, oneway, clk and onewayb rise from the logic to the tail and precharge, clk on
     # met3 up the axis over the met2 jumpers of both crossings.
     tail_pad_y = tail.pads[0][1]
+    # phase and rstg take met2 across the clk and oneway tracks, and phase climbs to met3 above
+    # them, since the crossings' jumpers are met2.
+    phase_up = -4150
     via2(c, bundle["phase"], pad_y)
-    vline(c, "met2", bundle["phase"], pad_y, tail_pad_y, 200)
+    vline(c, "met2", bundle["phase"], pad_y, phase_up, 200)
+    via2(c, bundle["phase"], phase_up)
+    vline(c, "met3", bundle["phase"], phase_up, tail_pad_y, 300)
+    via2(c, bundle["phase"], tail_pad_y)
     vline(c, "met2", bundle["oneway"], oneway_y, oneway_jog, 200)
     vline(c, "met3", bundle["clk"], clk_y, clk_y_top, 300)
     # rstg crosses the logic on met3 and rises at XMTC's own x, between phase and oneway
@@ -729,7 +735,7 @@ def draw(canvas):
         ("oneway", 1000, oneway_y, "met1"), ("q", q_label[0], q_label[1], "met1"),
         ("vddp", 0, rail_y, "met1"), ("vdd", 0, vdd_y, "met1"), ("vss", 0, vss_low, "met1"),
         ("xp", xp_x, 0, "met2"), ("xn", xn_x, 0, "met2"), ("ps", 0, 4000, "li"), ("ns", 0, -5500, "li"),
-        ("phase", bundle["phase"], 0, "met2"), ("phaseb", 0, -9000, "met2"), ("rstg", bundle["rstg"], 0, "met2"),
+        ("phase", bundle["phase"], 0, "met3"), ("phaseb", 0, -9000, "met2"), ("rstg", bundle["rstg"], 0, "met2"),
         ("onewayb", bundle["onewayb"], 0, "met2"), ("ph3", detector_p.regions[0], -8000, "met2"),
         ("lt", 0, lt_y, "met1"), ("lp", left.regions[1], p_mid, "li"), ("ln", right.regions[0], p_mid, "li"),
         ("lpb", inv_left_n.regions[2], -15200, "li"), ("lnb", inv_right_n.regions[0], -15200, "li"),
@@ -744,8 +750,7 @@ def draw(canvas):
     # at the side edges, which face the arrays; q, clk and oneway leave at the SR latch's end,
     # which faces the controller.
     bottom = vdd_low - 450
-    for net, y, width in (("vddp", rail_y, 370), ("vdd", vdd_y, 370), ("vss", vss_y, 300),
-                          ("vss", vss_low, 370), ("vdd", vdd_low, 370)):
+    for net, y, width in (("vddp", rail_y, 370), ("vss", vss_low, 370), ("vdd", vdd_low, 370)):
         hline(c, "met1", -rim, rim, y, width)
         for x0 in (-rim, rim - 400):
             c.pin(net, "met1", x0, y - width // 2, x0 + 400, y + width // 2)

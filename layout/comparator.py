@@ -109,15 +109,16 @@ def bridge(canvas, lower, upper, index):
 
 
 def crossed_tracks(canvas, upper, lower, a_left, a_right, b_left, b_right):
-    """Net a runs on the upper track left of the axis and the lower one right of it, over a met2
+    """Net a runs on the upper track left of the axis and the lower one right of it, over a met3
     jumper; net b runs on the lower track left and the upper one right, through a met1 jog on the
     axis."""
     left, right, jog = -415, 415, 0
     hline(canvas, "met1", a_left, left + 160, upper, 230)
     for x, y in ((left, upper), (right, lower)):
         via(canvas, x, y)
-    hline(canvas, "met2", left - 160, right + 160, upper, 260)
-    vline(canvas, "met2", right, lower - 130, upper + 130, 320)
+        via2(canvas, x, y)
+    hline(canvas, "met3", left - 165, right + 165, upper, 330)
+    vline(canvas, "met3", right, lower - 165, upper + 165, 330)
     hline(canvas, "met1", right - 160, a_right, lower, 230)
     hline(canvas, "met1", b_left, jog + 115, lower, 230)
     vline(canvas, "met1", jog, lower - 115, upper + 115, 230)
@@ -132,7 +133,7 @@ def draw(canvas):
     # axis stay far from both alike.
     xp_x, xn_x = -7600, 7600
     inp_x, inn_x = -3100, 3100
-    bundle = {"phase": -1360, "rstg": -860, "oneway": 1600, "clk": 0, "onewayb": 1060}
+    bundle = {"phase": -1360, "rstg": -860, "oneway": 1650, "clk": 0, "onewayb": 1205}
     rim = 8200
 
     # PMOS CROSS-QUAD
@@ -225,6 +226,8 @@ def draw(canvas):
     hline(c, "met1", precharge_p.pads[0][0] - 145, precharge_n.pads[0][0] + 145, clk_y_top, 230)
     via(c, bundle["clk"], clk_y_top)
     via2(c, bundle["clk"], clk_y_top)
+    via3(c, bundle["clk"], clk_y_top)
+    c.box("met3", -190, clk_y_top - 190, 190, clk_y_top + 450)
     for x, y in ((xp_x, tail_y + 210), (xn_x, tail_y + 210)):
         stack_via(c, x, y)
 
@@ -341,7 +344,7 @@ def draw(canvas):
     # PMOS below; drains join on li in the gap between them. The substrate tap strip carries the
     # row's met1 vss rail, clk runs over it on met3 and oneway above it on met1.
     vss_y = -5175
-    clk_y, oneway_y = -4800, -4725
+    clk_y, oneway_y = -4450, -4725
     n_y, p_y = -6605, -7825
     n_mid, p_mid = n_y + 210, p_y + 210
     n_bottom, p_top = n_y, p_y + 420
@@ -449,8 +452,9 @@ def draw(canvas):
         stack_via(c, x, y)
         vline(c, "met2", x, y, clk_y, 200)
         via2(c, x, clk_y)
-    hline(c, "met3", clk_pads[0][0] - 165, clk_pads[1][0] + 165, clk_y, 300)
-    via3(c, bundle["clk"], clk_y)
+        via3(c, x, clk_y)
+        c.box("met3", x - 190, clk_y - 450, x + 190, clk_y + 190)
+    hline(c, "met4", clk_pads[0][0] - 165, clk_pads[1][0] + 165, clk_y, 330)
 
     # XOI2 takes oneway from XRG4's pad on li; the other two rise to the oneway track.
     hline(c, "li", oneway_pads[1][0], oneway_pads[2][0], oneway_pads[1][1], 170)
@@ -701,33 +705,27 @@ def draw(canvas):
 
     # BUNDLE
     # phase, rstg, oneway, clk and onewayb rise from the logic to the tail and precharge, clk on
-    # met3 up the axis over the met2 jumpers of both crossings.
+    # met4 up the axis over the centres of both crossings.
     tail_pad_y = tail.pads[0][1]
-    # phase and rstg take met2 across the clk and oneway tracks, and phase climbs to met3 above
-    # them, since the crossings' jumpers are met2.
-    phase_up = -4150
-    via2(c, bundle["phase"], pad_y)
-    vline(c, "met2", bundle["phase"], pad_y, phase_up, 200)
-    via2(c, bundle["phase"], phase_up)
-    vline(c, "met3", bundle["phase"], phase_up, tail_pad_y, 300)
     via2(c, bundle["phase"], tail_pad_y)
+    vline(c, "met3", bundle["phase"], pad_y, tail_pad_y, 300)
     vline(c, "met2", bundle["oneway"], oneway_y, oneway_jog, 200)
-    vline(c, "met3", bundle["clk"], clk_y, clk_y_top, 300)
+    vline(c, "met4", bundle["clk"], clk_y, clk_y_top, 330)
     # rstg crosses the logic on met3 and rises at XMTC's own x, between phase and oneway
     stack_via(c, nor_n.regions[0], track1)
     via2(c, nor_n.regions[0], track1)
     rstg_up = tail.pads[1][0]
-    c.box("met3", reset_p.gate_x(0) - 165, reset_low - 150, reset_n.gate_x(0) + 165, track1 + 150)
+    hline(c, "met3", reset_p.gate_x(0) - 165, reset_n.gate_x(0) + 165, -6860, 300)
     via2(c, rstg_up, track1)
     vline(c, "met2", rstg_up, track1, tail_pad_y, 200)
     # onewayb crosses to the bundle on met3 over the pads, so it rises where xp and xn are alike.
     stack_via(c, onewayb_x, -7005)
-    vline(c, "met2", onewayb_x, -7005, pad_y, 200)
-    via2(c, onewayb_x, pad_y)
-    hline(c, "met3", bundle["onewayb"] - 165, onewayb_x + 165, pad_y, 300)
-    via2(c, bundle["onewayb"], pad_y)
-    vline(c, "met2", bundle["onewayb"], pad_y, tail_pad_y, 200)
-    hline(c, "met2", bundle["onewayb"] - 100, mode.pads[0][0], tail_pad_y, 260)
+    onewayb_y = -5400
+    vline(c, "met2", onewayb_x, -7005, onewayb_y, 200)
+    via2(c, onewayb_x, onewayb_y)
+    hline(c, "met3", bundle["onewayb"] - 165, onewayb_x + 165, onewayb_y, 300)
+    via2(c, bundle["onewayb"], onewayb_y)
+    vline(c, "met2", bundle["onewayb"], onewayb_y, tail_pad_y, 200)
 
     # LABELS
     labels = [

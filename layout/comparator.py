@@ -110,9 +110,8 @@ def bridge(canvas, lower, upper, index):
 
 def crossed_tracks(canvas, upper, lower, a_left, a_right, b_left, b_right):
     """Net a runs on the upper track left of the axis and the lower one right of it, over a met3
-    jumper; net b runs on the lower track left and the upper one right, through a met1 jog on the
-    axis."""
-    left, right, jog = -415, 415, 0
+    jumper; net b runs on the lower track left and the upper one right, through a met1 jog."""
+    left, right, jog = -435, 650, 200
     hline(canvas, "met1", a_left, left + 160, upper, 230)
     for x, y in ((left, upper), (right, lower)):
         via(canvas, x, y)
@@ -591,7 +590,7 @@ def draw(canvas):
 
     # preamp columns, from the precharge devices to the latch inputs
     for x in (xp_x, xn_x):
-        vline(c, "met2", x, bottom_pad - 130, tail_y + 340, 260)
+        vline(c, "met2", x, bottom_pad - 130, tail_y + 340, 160)
 
     # OUTPUT STAGES AND SR LATCH
     # Starved inverters on the outside, the two NAND gates of the SR latch on one strip between

@@ -110,8 +110,9 @@ def bridge(canvas, lower, upper, index):
 
 def crossed_tracks(canvas, upper, lower, a_left, a_right, b_left, b_right):
     """Net a runs on the upper track left of the axis and the lower one right of it, over a met3
-    jumper; net b runs on the lower track left and the upper one right, through a met1 jog."""
-    left, right, jog = -435, 650, 200
+    jumper; net b runs on the lower track left and the upper one right, through a met1 jog on the
+    axis."""
+    left, right, jog = -415, 415, 0
     hline(canvas, "met1", a_left, left + 160, upper, 230)
     for x, y in ((left, upper), (right, lower)):
         via(canvas, x, y)
@@ -276,8 +277,7 @@ def draw(canvas):
     for x in (r[1], r[3]):
         for y in (upper, lower):
             mcon(c, x, y, pad=False)
-    # The upper stubs run out to +-1.8 um, so every riser of the bundle crosses xp and xn alike.
-    crossed_tracks(c, upper, lower, -1800, xn_x + 160, xp_x - 160, 1800)
+    crossed_tracks(c, upper, lower, r[1] - 145, xn_x + 160, xp_x - 160, r[3] + 145)
     via(c, xn_x, lower)
     via(c, xp_x, lower)
     for x in (r[0], r[2], r[4]):
@@ -590,7 +590,7 @@ def draw(canvas):
 
     # preamp columns, from the precharge devices to the latch inputs
     for x in (xp_x, xn_x):
-        vline(c, "met2", x, bottom_pad - 130, tail_y + 340, 160)
+        vline(c, "met2", x, bottom_pad - 130, tail_y + 340, 260)
 
     # OUTPUT STAGES AND SR LATCH
     # Starved inverters on the outside, the two NAND gates of the SR latch on one strip between
@@ -598,7 +598,12 @@ def draw(canvas):
     on_y, op_y = -15055, -16675
     on_mid, op_mid = on_y + 210, op_y + 210
     vdd_low = -17150
-    tap(c, "n", -7000, vdd_low - 205, 7000, vdd_low + 205, rail=True)
+    # q leaves through a gap in this rail's met1; the tap's li carries vdd across the gap.
+    q_exit = -800
+    tap(c, "n", -7000, vdd_low - 205, 7000, vdd_low + 205)
+    for x in range(-6840, 6841, 360):
+        if abs(x - q_exit) > 650:
+            mcon(c, x, vdd_low, pad=False)
     well(c, -7180, -15600, 7180, vdd_low - 385)
     inv_left_n = transistor(c, "nfet_01v8", -7070, on_y, 420, gates("XOB4", "XOB2"), ["vss", None, "lpb"],
                             pads=[None, "top"])
@@ -748,13 +753,15 @@ def draw(canvas):
     # which faces the controller.
     bottom = vdd_low - 450
     for net, y, width in (("vddp", rail_y, 370), ("vss", vss_low, 370), ("vdd", vdd_low, 370)):
-        hline(c, "met1", -rim, rim, y, width)
+        if net == "vdd":
+            hline(c, "met1", -rim, q_exit - 500, y, width)
+            hline(c, "met1", q_exit + 500, rim, y, width)
+        else:
+            hline(c, "met1", -rim, rim, y, width)
         for x0 in (-rim, rim - 400):
             c.pin(net, "met1", x0, y - width // 2, x0 + 400, y + width // 2)
-    q_x = nand_p.regions[1]
-    via(c, q_x, q_y)
-    vline(c, "met2", q_x, bottom, q_y, 200)
-    c.pin("q", "met2", q_x - 100, bottom, q_x + 100, bottom + 400)
+    vline(c, "met1", q_exit, bottom, q_y + 115, 230)
+    c.pin("q", "met1", q_exit - 115, bottom, q_exit + 115, bottom + 400)
     for net, x, y in (("clk", bundle["clk"], clk_y), ("oneway", oneway_drop, oneway_y)):
         vline(c, "met4", x, bottom, y, 330)
         c.pin(net, "met4", x - 165, bottom, x + 165, bottom + 400)

@@ -18,7 +18,12 @@ LAYERS = [
     ("met1", 68, 20, "#3070e0", 0.4, False),
     ("met2", 69, 20, "#e08020", 0.45, False),
     ("met3", 70, 20, "#a02080", 0.35, False),
+    ("met4", 71, 20, "#20a0a0", 0.35, False),
+    ("boundary", 235, 4, "#000000", 1.0, True),
 ]
+
+# text layers whose labels are printed
+LABELS = [(68, 5), (69, 5), (71, 5)]
 
 
 def main():
@@ -56,12 +61,14 @@ def main():
         handles.append(plt.Rectangle((0, 0), 1, 1, facecolor=colour if not outline else "none",
                                      edgecolor=colour, alpha=alpha, label=name))
 
-    labels = layout.find_layer(68, 5)
-    if labels is not None:
+    for layer, datatype in LABELS:
+        labels = layout.find_layer(layer, datatype)
+        if labels is None:
+            continue
         for shape in cell.begin_shapes_rec(labels):
             if shape.shape().is_text():
                 text = shape.shape().text.transformed(shape.trans())
-                axes.annotate(text.string, (text.x * layout.dbu, text.y * layout.dbu), fontsize=7,
+                axes.annotate(text.string, (text.x * layout.dbu, text.y * layout.dbu), fontsize=6,
                               color="black", ha="center", va="center", weight="bold")
 
     axes.set_xlim(box.left - 0.5, box.right + 0.5)

@@ -197,9 +197,12 @@ The comparator is drawn by layout/comparator.py with klayout.db shapes alone. Th
 device and draws each wire at coordinates chosen for its net, with layout/draw.py drawing single
 transistors, contacts, vias, taps and wells. Both input pairs are common-centroid cross-quads with
 dummies on the cell's axis, the PMOS pair in its own small well on ps. The preamp nodes xp and xn
-change tracks at the axis, so each is the mirror image of the other, and the logic is one row of
-standard-cell pairs under the NMOS quad. The cell is 15.9 um x 26.5 um and its extraction carries
-34.8 fF of switching wiring counted rail to rail (scripts/wiring_table.py). `make layout` writes
+change tracks at the axis, so each is the mirror image of the other, and clk runs up the axis on
+met4 over both crossings. The logic is one row of standard-cell pairs under the NMOS quad, on its
+own met1 vss rail. The cell's boundary is 16.4 um x 26.6 um. inp and inn have pins on the side
+edges, which face the arrays, and q, clk and oneway on the SR latch's end, which faces the
+controller. The extraction of 3f90cbb carries 36.3 fF of switching wiring counted rail to rail,
+and clk's 7.3 fF apart, since the cclk driver charges it (scripts/wiring_table.py). `make layout` writes
 build/gds/comparator.gds, and every bench of signoff/donut_sar.toml simulates its extracted
 netlist. signoff/comparator.toml checks DRC, LVS and extraction and holds the noise row on the
 drawn cell alone. The comparator has no rdy output, since no block of the macro read it.

@@ -580,3 +580,120 @@ build/scratch/late_fast_low_8.0, not a bench). So the rest at the fast corners i
 state. It comes from the conversion's own dynamics, which neither block run sees: the DAC steps in
 the shorter high phase of the 55% duty cycle, or the decisions on the macro with its drivers. We
 did not run a check that separates the two.
+
+## Repaired comparator drawing
+
+The drawing of 921f285 was repaired as DR37 to DR40 ask, and its energy then rose above the 300 fJ
+row. These are the changes, the failures met on the way and the attempts on the 270 fJ goal. Every
+figure below is from the extracted layout at typical unless a corner is named. The before column is
+the drawing of 921f285 (extraction build/before_signoff at 0779ffb, which draws the same cell,
+cmp_energy build/e_before); the after column is commit 3f90cbb (extraction build/e_r4).
+
+The drawing now has these parts:
+
+- clk comes from its pin at the bottom edge on met4 up the axis, over the centres of both xp/xn
+  crossings, to the precharge gates. The logic row's two clk gates are fed from a met4 track over
+  their pads.
+- The input straps between the quads are mirror images: each side gathers its gates on li and
+  crosses the axis on met1 to the other side's column, inn on the upper track and inp on the lower.
+  inp and inn leave on one met1 track at the same height to the left and right edges, which face
+  the arrays.
+- The logic row has a met1 vss rail on its tap strip. The NMOS quad's taps (with the dummies tied
+  to them on li) and both limiter ties reach the two met2 vss straps directly, and the straps join
+  the logic rail and the latch's vss rail.
+- The cell has pin shapes on met1, met2 and met4 with labels, and a prBoundary of
+  16.4 um x 26.57 um (435.7 um2, was 420.1 um2). vddp, vss and vdd run across the cell as met1
+  straps with a pin at each end. q (met1), clk and oneway (met4) leave at the SR latch's end.
+
+### Energy above 300 fJ on the repaired drawing
+
+Cause: the first repaired drawing (6d3c985, cmp_energy build/e_r1) gave 304.2 fJ with 36.95 fF of
+rail-to-rail equivalent wiring. clk ran on met3 beside phase's riser and over the logic pads, phase
+rose on met2 across the new met1 tracks, and the new routes of onewayb, q and the inputs added
+wiring to rstg, q, xp and xn.
+
+Fix: clk moved to met4, phase went back to met3, the xp/xn crossings kept their met3 jumpers, q
+leaves through a gap in the lower vdd rail's met1 (the tap's li carries vdd across the gap), and
+the NMOS stubs were kept to the pairs. 299.76 fJ at 3f90cbb (build/e_r4), so the row holds with
+0.24 fJ of margin.
+
+### Inputs shorted by a reused name
+
+The first edge tracks of inp and inn used a variable that a loop above had already set to 0, so
+both tracks ended at the axis and LVS found inp and inn shorted. The edge coordinate got its own
+name.
+
+### Attempts on 270 fJ
+
+| attempt | drawing | equivalent wiring fF | with clk fF | cmp_energy fJ | run |
+|---|---|---|---|---|---|
+| before | 921f285 | 34.87 | 41.82 | 296.23 | build/e_before |
+| 1 | 6d3c985, repairs as first drawn | 36.95 | 44.86 | 304.16 | build/e_r1 |
+| 2 | 3590fb8, clk on met4, phase on met3 | 36.42 | 43.70 | 300.47 | build/e_r2 |
+| 3 | 11cee0a, crossing jog beside the axis, preamp columns 160 nm wide | 36.29 | 43.57 | 302.69 | build/final_energy |
+| 4 | 3f90cbb, q through the vdd rail, stubs back to the pairs | 36.28 | 43.56 | 299.76 | build/e_r4 |
+
+Attempt 3 shows that a 0.1 fF change in the equivalent wiring can move the worst decision by 2 fJ
+either way, so changes below about 0.5 fF are not worth a run. Further variants were only
+extracted and were not simulated: rstg's run moved over the PMOS row (36.57 fF), q on met4 beside
+clk (36.55 fF), onewayb straight up with a twin on oneway (36.40 fF), and the vss straps stepped in
+to ±6.0 um (36.25 fF). None comes near the 26.7 fF that 270 fJ needs.
+
+We take the 270 fJ goal as out of reach on this floorplan. The repairs themselves cost about
+1.4 fF, and the savings that remain need the tail switches moved between the quads and rstg's run
+to XRP and XRN shortened, which is a new floorplan rather than a change of routes. The
+signoff/pending row comparator_drawing:energy_margin holds the best figure.
+
+### Wiring and couplings before and after
+
+Each net's sum of extracted wiring capacitors (scripts/wiring_table.py). clk is listed apart,
+since the cclk driver charges it.
+
+| net | swing | before fF | after fF |
+|---|---|---|---|
+| ps | 0.22 | 11.43 | 11.57 |
+| xn | 0.54 | 7.35 | 7.73 |
+| xp | 0.54 | 7.26 | 7.71 |
+| rstg | 1.00 | 5.35 | 5.49 |
+| phase | 1.00 | 3.93 | 4.20 |
+| phaseb | 1.00 | 3.51 | 3.57 |
+| ph3 | 0.65 | 2.93 | 3.03 |
+| ns | 0.16 | 2.39 | 2.39 |
+| lp | 1.00 | 2.14 | 2.17 |
+| ln | 1.00 | 2.14 | 2.17 |
+| pre | 0.19 | 1.83 | 1.81 |
+| lt | 0.66 | 1.67 | 1.69 |
+| q | 1.00 | 0.88 | 1.14 |
+| qb | 1.00 | 0.87 | 0.90 |
+| lpb | 1.00 | 0.81 | 0.83 |
+| lnb | 1.00 | 0.81 | 0.82 |
+| rail-to-rail equivalent | | 34.87 | 36.28 |
+| clk (cclk driver) | 1.00 | 6.94 | 7.28 |
+
+Couplings onto xp/xn and lp/ln whose two sides differ by 0.02 fF or more. A mirrored net is set
+against its twin (inp onto xp against inn onto xn).
+
+| pair | net | before fF | after fF |
+|---|---|---|---|
+| xp/xn | onewayb | 0.002 / 0.346 | 0.113 / 0.127 |
+| xp/xn | inn onto xp, inp onto xn | 0.291 / 0.159 | 0.195 / 0.201 |
+| xp/xn | inp onto xp, inn onto xn | 0.980 / 1.040 | 1.217 / 1.204 |
+| xp/xn | clk | 0.246 / 0.213 | 0.160 / 0.153 |
+| xp/xn | oneway | 0.126 / 0.180 | 0.079 / 0.197 |
+| xp/xn | vss | 3.171 / 3.068 | 3.372 / 3.330 |
+| xp/xn | vdd | 0.126 / 0.083 | 0.113 / 0.075 |
+| xp/xn | ps | 0.590 / 0.594 | 0.574 / 0.601 |
+| xp/xn | ns | 0.176 / 0.152 | 0.175 / 0.149 |
+| lp/ln | phaseb | 0.177 / 0.131 | 0.177 / 0.131 |
+| lp/ln | lt | 0.088 / 0.132 | 0.088 / 0.132 |
+| lp/ln | vss | 0.920 / 0.946 | 0.917 / 0.946 |
+| lp/ln | vdd | 0.335 / 0.312 | 0.335 / 0.312 |
+
+oneway is static in a conversion, so its 0.117 fF acts as a fixed load difference, as the
+supplies' do. Most of it is oneway's riser at x = 1.65 um, which crosses xn's track between the
+NMOS rows but passes beyond the end of xp's. The lp/ln rows come from the latch, which was not redrawn.
+
+clk now carries 0.160 and 0.163 fF to inp and inn (was 0.313 and 0.371). The vss line that the
+plan puts between clk and the input straps is not drawn: clk crosses the straps on met4 over met1,
+and a shield there would need a vss piece on met2 or met3 on the axis with no vss route to reach
+it. The comparator_drawing:clk_shield row of signoff/pending records it.

@@ -628,7 +628,7 @@ name.
 | attempt | drawing | equivalent wiring fF | with clk fF | cmp_energy fJ | run |
 |---|---|---|---|---|---|
 | before | 921f285 | 34.87 | 41.82 | 296.23 | build/e_before |
-| 1 | 6d3c985, repairs as first drawn | 36.95 | 44.86 | 304.16 | build/e_r1 |
+| 1 | 6d3c985, repairs as first drawn | 36.95 | 44.77 | 304.16 | build/e_r1 |
 | 2 | 3590fb8, clk on met4, phase on met3 | 36.42 | 43.70 | 300.47 | build/e_r2 |
 | 3 | 11cee0a, crossing jog beside the axis, preamp columns 160 nm wide | 36.29 | 43.57 | 302.69 | build/final_energy |
 | 4 | 3f90cbb, q through the vdd rail, stubs back to the pairs | 36.28 | 43.56 | 299.76 | build/e_r4 |
@@ -697,3 +697,26 @@ clk now carries 0.160 and 0.163 fF to inp and inn (was 0.313 and 0.371). The vss
 plan puts between clk and the input straps is not drawn: clk crosses the straps on met4 over met1,
 and a shield there would need a vss piece on met2 or met3 on the axis with no vss route to reach
 it. The comparator_drawing:clk_shield row of signoff/pending records it.
+
+### Rows and checks before and after
+
+Before is the drawing of 921f285 (noise from the signoff run build/before_signoff at 0779ffb, the
+other figures from the notes above and the runs named there); after is 3f90cbb. Every figure is
+from the extracted layout.
+
+| figure | limit | before | after | after run |
+|---|---|---|---|---|
+| cmp_energy at typical | 300 fJ | 296.23 fJ | 299.76 fJ | build/e_r4 |
+| cmp_energy at slow, fast, fast_low (no row) | | 202.9, 527.7, 319.2 fJ (c5d91fa) | 205.6, 532.1, 322.3 fJ | build/final2_corners |
+| preamp_late_pct at typical, slow, fast, fast_low | 3% | 1.23% at typical, under 3% at all | 1.23, 1.67, 2.13, 2.56% | build/e_r4, build/final2_corners |
+| cmp_noise at typical, slow, fast, fast_low | 1.0 mV | 0.376, 0.263, 0.492, 0.616 mV | 0.266, 0.181, 0.334, 0.379 mV | build/final_signoff2 |
+| cmp_delay at typical, slow, fast, fast_low | 200 ns budget | 29 to 94 ns | 44.4, 95.2, 29.6, 52.7 ns | build/final2_delay_typ, build/final2_corners |
+| trip point of cmp_delay at typical | | 0.59 mV (7bc5d70) | 0.044 mV | build/final2_delay_typ |
+| cmp_offset sigma, 40 seeds | 5 mV | about 3.6 mV | 3.66 mV (-9.93 to +6.42 mV) | build/final_offset |
+| area inside the boundary | | 420.1 um2 (no boundary) | 435.7 um2 | |
+
+The noise fell at every corner although xp and xn gained 0.4 fF of wiring. We did not separate the
+cause. The trip point of cmp_delay, which is the systematic offset, fell from 0.59 mV to 0.044 mV
+with the mirrored straps. `signoff run signoff/comparator.toml` passes on 3f90cbb (DRC, LVS,
+extraction, cmp_noise at every corner, and the layout fault cut again, which turns LVS from pass
+to fail). make energy_split was not run on the repaired drawing.

@@ -27,6 +27,7 @@ LAYERS = {
     "met4_label": (71, 5),
     "met1_pin": (68, 16),
     "met2_pin": (69, 16),
+    "met3_pin": (70, 16),
     "met4_pin": (71, 16),
     "boundary": (235, 4),
     "nsdm": (93, 44),
@@ -92,6 +93,11 @@ class Canvas:
 
     def label(self, net, x, y, layer="met1"):
         self.cell.shapes(self.index[layer + "_label"]).insert(db.Text(net, db.Trans(x, y)))
+
+    def pin(self, net, layer, x0, y0, x1, y1):
+        """Pin shape and its label on a metal layer."""
+        self.box(layer + "_pin", x0, y0, x1, y1)
+        self.label(net, (x0 + x1) // 2, (y0 + y1) // 2, layer)
 
     def close_gaps(self, layer, gap, keep_out=None):
         """Merge pieces of a layer closer than its spacing rule; keep_out is a layer it must not grow into."""
@@ -231,9 +237,9 @@ def via2(canvas, x, y):
     canvas.square("met3", x, y, 330)
 
 
-def via3(canvas, x, y):
+def via3(canvas, x, y, landing=380):
     canvas.square("via3", x, y, 200)
-    canvas.square("met3", x, y, 330)
+    canvas.square("met3", x, y, landing)
     canvas.square("met4", x, y, 330)
 
 

@@ -83,7 +83,7 @@ def landing(canvas, x, y, up=False):
     via2(canvas, x, y)
     canvas.square("met3", x, y, 500)
     if up:
-        via3(canvas, x, y)
+        via3(canvas, x, y, landing=330)
 
 
 def mim(canvas, x, y, side):

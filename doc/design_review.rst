@@ -353,8 +353,8 @@ fixed in the plan.
      - serious
      - Before each block is drawn, its fault becomes a slip in its drawing script that LVS cannot
        see and that moves sndr_slow.
-     - Not built yet: the arrays and samplers are still schematics, and both faults still patch
-       them and fail sndr_slow in signoff's fault run.
+     - signoff's fault run of cdac_e5_coupling (a slip in layout/cdac.py) on sndr_slow. The
+       sampler's slip is not found yet and stands in signoff/pending (DR44).
    * - DR31
      - Sweeps of the whole macro for the model's new terms would add about 900 s a corner to adc,
        CI's longest run, and sndr would repeat them.
@@ -390,8 +390,94 @@ fixed in the plan.
      - minor
      - Runs are named by commit and by a folder relative to the project. The three small elements
        sit together at the array's centre.
-     - tests/test_datasheet.py (a folder outside any clone fails). The array drawing is the next
-       stage.
+     - tests/test_datasheet.py (a folder outside any clone fails), and layout/cdac.py, where e0,
+       e1 and the dummy take the four centre places of the array.
+   * - DR37
+     - clk rose on one side of the axis between xn's met1 and xp's met3 jumper, with 0.246/0.213 fF
+       to xp/xn and 0.313/0.371 fF to inp/inn, and the wiring table left it out.
+     - serious
+     - clk runs up the axis on met4 over the centre of both xp/xn crossings, and the wiring table
+       lists it apart (7.28 fF), since the cclk driver pays for it. The vss line between clk and
+       the input straps is not drawn, because no vss route reaches that spot; it stands in
+       signoff/pending.
+     - scripts/wiring_table.py on the extraction of 3f90cbb: clk 0.160/0.153 fF to xp/xn and
+       0.160/0.163 fF to inp/inn.
+   * - DR38
+     - The input straps crossed on different layers and onewayb ran along xn's track (0.346 fF to
+       xn against 0.002 fF to xp).
+     - serious
+     - The straps are mirror images (li on each side, met1 across the axis), and onewayb rises
+       beside XPO.
+     - The coupling table of 3f90cbb (onewayb 0.113/0.127 fF, inn onto xp 0.195 against inp onto
+       xn 0.201 fF; the differences still above 0.02 fF are in signoff/pending) and cmp_offset over
+       40 seeds (3.66 mV).
+   * - DR39
+     - The logic row's vss was li alone and also the NMOS quad's nearest tap, its dummies' tie and
+       XMTP's gate tie.
+     - serious
+     - A met1 vss rail on the logic row. The quad's taps, its dummies and both limiter ties reach
+       the vss straps directly.
+     - layout/comparator.py and the comparator's sign-off (DRC, LVS, extraction, noise at every
+       corner).
+   * - DR40
+     - The comparator had text labels only, and inp and inn could be reached only on met3 from
+       above.
+     - serious
+     - Pin shapes and a boundary. inp and inn leave on met1 at one height at the two side edges
+       that face the arrays. q, clk and oneway leave at the SR latch's end, and the supplies run
+       across the cell with a pin at each end. Each array's top port sits on met4 at the middle of
+       the edge that faces the comparator, so the mirrored arrays reach it by equal routes.
+     - The comparator's and the array's sign-offs (LVS on the pins). The routes between the blocks
+       belong to the top level, which is not drawn yet.
+   * - DR41
+     - Moving the tail switches pays only about 11 of the 26 fJ that 270 fJ needs.
+     - serious
+     - Recorded attempts on the repaired drawing decide whether 270 fJ is in reach.
+     - cmp_energy at typical on four drawings: 304.16, 300.47, 302.69 and 299.76 fJ. The target
+       needs a new floorplan and stays in signoff/pending.
+   * - DR42
+     - An array that met a 255 fF row of its own would bring the whole plate to about 3.9% of the
+       array.
+     - serious
+     - The array's own row is at most 150 fF a side at cap low, and the model prints the whole
+       plate's parasitic at VCM.
+     - signoff/cdac.toml (87.5 fF at every corner, 54.8 fF of it to the substrate and 32.8 fF to
+       the VCM ring) and the whole plate as adc prints it (181.4 fF at typical, 159.7 fF at fast).
+   * - DR43
+     - Drawing the sampler removed its only hold-droop guard.
+     - serious
+     - signoff/sampler.toml holds sampler_hold's droop at every corner to 0.1 LSB, and prints the
+       on-resistance, injection, gate stress and clock energy beside it.
+     - signoff/sampler.toml (droop 0.0017 to 0.0060 LSB on the extraction).
+   * - DR44
+     - A slip that couples one block to another, or a switch-gate stray of 170 fF, reaches no
+       extracted netlist or is not a plausible slip.
+     - serious
+     - Each slip lies inside its own cell, unseen by LVS, sized against the row it turns.
+     - The array's slip (tests/faults/cdac_e5_coupling.patch, about 22 fF more between top and e5)
+       gives 50.21 dB at slow against 60.17 dB clean. No slip for the sampler was found in three
+       recorded attempts, and that fault stands in signoff/pending.
+   * - DR45
+     - The layout and logic faults patch lines that this change and the next rewrite.
+     - minor
+     - Each patch is cut again in the change that rewrites its lines.
+     - The comparator's sign-off: layout_crossed_gate, cut again for the repaired drawing, turns
+       lvs from pass to fail. The logic fault's lines are unchanged here.
+   * - DR46
+     - signoff runs no antenna rules and runs density only on cells marked for it.
+     - minor
+     - The array's DRC runs with density on. The kit's antenna check belongs to the top level.
+     - signoff/cdac.toml (DRC with density passes). The antenna check is not built yet.
+   * - DR47
+     - The lock's row order is also signoff's run order.
+     - minor
+     - The lock lists testmode's row right after the conversion rows, and the project copies it.
+     - CI's run times (README, CPU time).
+   * - DR48
+     - Fill over the comparator's quads and latch would unbalance a cell matched to 0.02 fF.
+     - minor
+     - Fill is kept off the matched cells at the top level.
+     - Not built yet: the top level.
 
 State with the hand-drawn comparator and the model's new terms
 --------------------------------------------------------------

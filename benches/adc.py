@@ -11,13 +11,16 @@ from benches.block_runs import write_parameters
 from benches.logic_power import logic_power_uw
 from benches.macro_deck import (CLOCK_PERIOD, FRAME, RESET_CYCLES, Corner, Stimulus,
                                   compile_logic, deck_text)
-from donut_sar.waves import read_waves, codes_at_eoc, sampling_instants
+from donut_sar.waves import read_waves, codes_at_eoc, held_level, sampling_instants
 
 FULL_SCALE = 0.95
 LEVELS = 8
 POWER_PINS = {"vdd": ("v(vdd)", "i(vsup)"), "vref": ("v(vref)", "i(vref)"),
               "vcm": ("v(vcm)", "i(vcm)")}
 DOUT = [f"v(dout{bit})" for bit in range(10)]
+# The sampler's turn-off lifts the input pins through their 100 ohm sources by up to 1.5 mV
+# within 20 ps of smp's edge, so the sampled level is read this long before it.
+SAMPLE_LEAD = 5e-9
 
 
 def input_levels(vref):
@@ -69,12 +72,9 @@ def main():
     if len(codes) < LEVELS:
         raise RuntimeError(f"only {len(codes)} conversions finished, {LEVELS} expected")
     codes = codes[:LEVELS]
-    held, plus, minus = [], [], []
-    for time in instants[:LEVELS]:
-        index = np.searchsorted(waves["time"], time)
-        plus.append(waves["v(vinp)"][index])
-        minus.append(waves["v(vinn)"][index])
-        held.append(plus[-1] - minus[-1])
+    plus = held_level(waves, "v(vinp)", instants[:LEVELS], SAMPLE_LEAD)
+    minus = held_level(waves, "v(vinn)", instants[:LEVELS], SAMPLE_LEAD)
+    held = plus - minus
     for level, sample in zip(levels, held):
         if abs(sample - level) > 0.02:
             raise RuntimeError(f"input {sample:.4f} V at a sampling instant, {level:.4f} V expected")

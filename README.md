@@ -274,6 +274,10 @@ each of its eight levels. The unrounded code is the integer code less its last b
 plus the residue before the last decision over one unit's differential step, so it rounds to the
 code. The model leaves out the DAC's settling.
 
+The model takes each level as the input pins hold it 5 ns before smp falls. The sampler's turn-off
+lifts the pins through their 100 ohm sources within 20 ps of the edge, by up to 1.45 mV at fast
+and 0.63 mV at typical, so a level read on the edge would depend on the time step.
+
 `make static` checks the plate terms against the whole macro outside CI (benches/static.py, a
 command bench of benches/ranges.toml at typical). The macro, with its drivers and with sources in
 place of the logic, samples the eight levels of adc and ±1.4 V with the same timing as the hold run,

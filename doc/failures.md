@@ -633,3 +633,55 @@ alone at fast). So the sampled charge, the plate's curve and the hold term accou
 static state of both plates at fast, and the 1.2 LSB that the model misses there arises during
 the conversion itself: in the decisions or in the DAC steps, which the static check leaves out.
 We did not run a check that separates the two, so the row stays pending with no fix.
+
+## Model
+
+### Agreement at fast: the sampled level read on the sampler's edge
+
+The 1.204 LSB of adc at fast on the extracted arrays (build/adc_fast, commit a07b388) is not charge
+that the model misses. adc fed the model the input pins at the first time point after smp crossed
+VDD/2, and by then the sampler's turn-off had already kicked both pins through their 100 ohm
+sources. The model now reads the pins 5 ns before smp falls, as the static conversion does.
+
+We first checked the conversion's dynamics in one-off decks, not benches, of the whole analog
+macro with its drivers at fast (ff, 85 C, 1.98 V, cap low, extracted comparator and arrays of commit
+7f5364b), with sources in place of the logic. Each deck converts +1425, -1425 and +1017.86 mV
+along the decisions that the transistors took in build/adc_fast (codes 1006, 16 and 865) and
+reads both plates 5 ns before each of the ten decisions. The model, on the block-run files of
+build/adc_fast, was given the same decisions and the level each deck sampled. Model less macro, in
+LSB, before the last decision:
+
+| deck (build/scratch/exp/) | DAC | comparator | +1425 | -1425 | +1017.86 mV |
+|---|---|---|---|---|---|
+| f_clocked | steps as in the frame | ten decisions | -0.003 | +0.001 | -0.003 |
+| f_reset | steps as in the frame | in reset until the last | -0.001 | -0.000 | -0.002 |
+| f_final_clocked | straight to the final state | ten decisions | -0.002 | -0.000 | -0.002 |
+
+Before every other decision the difference stays within 0.035 LSB when clocked. The decisions
+move both plates together by 1.73 mV more than the model has them (0.88 mV at +1017.86 mV),
+with no effect on their difference. So the DAC steps, the drivers and the comparator's decisions
+at fast are all in the model to 0.005 LSB. At +1425 mV the macro's plates sit 0.252 LSB above
+the last threshold, which puts the model's unrounded code at 1006.673, not 1007.204.
+
+The difference came from the level. In the waves of build/adc_fast the pins' differential at the
+point adc read differs from its value 5 ns earlier by -0.92, -1.32, -0.76, -0.24, +0.22, +0.77,
++1.45 and +1.42 mV from -1425 to +1425 mV (one LSB is about 2.9 mV), and in build/adc_typical by
+-0.61 to +0.63 mV. The pins rise within 20 ps of the crossing and the point read lies 2 to 17 ps
+after it, so the error follows the time step as well as the level. 5 ns before the edge the
+differential is within 3 uV of the source level at both corners. The kick grows with VDD, since
+the bootstrapped gate swings with it: in build/scratch/exp/k_fast and k_fast_low (the f_reset deck
+at 1.98 and 1.62 V, pins read 120 ps into the 200 ps edge) it is +1.39 and +0.73 mV at +1425 mV, and
+-1.31 and -0.72 mV at -1425 mV.
+
+Fed the level 5 ns before the edge, the model gives on the same waves and block-run files (no new
+simulation), model less transistor in LSB:
+
+| corner | -1425 | -1018 | -611 | -204 | +204 | +611 | +1018 | +1425 mV | worst |
+|---|---|---|---|---|---|---|---|---|---|
+| fast, read on the edge | -0.167 | -0.653 | +0.081 | -0.345 | +0.059 | +0.646 | +0.562 | +1.204 | 1.204 |
+| fast, read 5 ns before | +0.175 | -0.307 | +0.360 | -0.256 | -0.021 | +0.505 | +0.025 | +0.673 | 0.673 |
+| typical, read on the edge | +0.392 | -0.467 | -0.320 | -0.105 | -0.149 | +0.065 | +0.202 | +0.466 | 0.467 |
+| typical, read 5 ns before | +0.494 | -0.286 | -0.168 | -0.058 | -0.198 | -0.090 | +0.004 | +0.356 | 0.494 |
+
+benches/adc.py now reads the sampled level with donut_sar.waves.held_level, 5 ns before each
+sampling instant. The block runs and the model are unchanged.

@@ -16,7 +16,11 @@ XIP smpb smp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3612 as=0.2394 p
 * BOOTSTRAP CAPACITOR
 * Charged to VDD between ct and VSS in hold, moved onto the input in track.
 XCB ct cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ about 0.7 pF, keeps 0.8 VDD of drive at 1.5 V in, 1.62 V
-XMCH ct g vdd ct sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.5 as=1.5 pd=8 ps=8 $ recharges ct in hold; three 1.5 um fingers hold ct near VDD as track starts, wider leaks ct away at ff; well on ct
+* XMCH recharges ct in hold, in three 1.5 um fingers with ct on the outer diffusions. Together
+* they hold ct near VDD as track starts, and a wider device leaks ct away at ff.
+XMCH1 ct g vdd ct sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.645 as=0.4275 pd=3.86 ps=2.07 $ outer finger; well on ct
+XMCH2 ct g vdd ct sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.4275 as=0.4275 pd=2.07 ps=2.07 $ middle finger
+XMCH3 ct g vdd ct sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.4275 as=0.645 pd=2.07 ps=3.86 $ outer finger
 XMBG cb hs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.08925 as=0.1197 pd=0.845 ps=1.41 $ long, so cb leaves the input only after g and gs are discharged
 
 * BOOTSTRAP LOOP

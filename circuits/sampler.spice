@@ -31,8 +31,8 @@ XMJP jg smp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1806 as=0.1197 pd
 XMJN1 jg g cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.08925 pd=0.99 ps=0.845 $ minimum, keeps jg on cb while boosted
 XMJN2 jg smp cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1806 pd=0.99 ps=1.7 $ minimum, starts the loop
 XMBOT vin g cb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.43 as=0.43 pd=2.86 ps=2.86 $ puts cb on the input
-XMGD1 g vdd gc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1806 as=0.0735 pd=1.7 ps=0.77 $ cascode, keeps XMGD2 within VDD
-XMGD2 gc smpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0735 as=0.1197 pd=0.77 ps=0.99 $ minimum, discharges g
+XMGD1 g vdd gc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.3612 as=0.147 pd=2.54 ps=1.19 $ cascode, keeps XMGD2 within VDD
+XMGD2 gc smpb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.147 as=0.3612 pd=1.19 ps=2.54 $ discharges g; twice minimum holds g up to vss as jg and cb move at the start of track
 
 * SWITCH GATE
 * gs follows g through a weak PMOS, so the switch turns on over several top-plate time constants

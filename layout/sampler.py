@@ -20,8 +20,8 @@ SIZES = {
     "XMJN1": ("nfet_01v8", 0.42, 0.15, 1),
     "XMJN2": ("nfet_01v8", 0.42, 0.15, 1),
     "XMBOT": ("nfet_01v8", 1.0, 0.15, 1),
-    "XMGD1": ("nfet_01v8", 0.42, 0.15, 1),
-    "XMGD2": ("nfet_01v8", 0.42, 0.15, 1),
+    "XMGD1": ("nfet_01v8", 0.84, 0.15, 1),
+    "XMGD2": ("nfet_01v8", 0.84, 0.15, 1),
     "XMR": ("pfet_01v8", 0.42, 4.0, 1),
     "XMGS1": ("nfet_01v8", 1.0, 0.15, 1),
     "XMGS2": ("nfet_01v8", 1.0, 0.15, 1),
@@ -155,13 +155,14 @@ def draw(canvas):
     rail_y = 405
     row_a = 3000
     x = 0
-    a1, x = strip(c, "nfet_01v8", x, row_a, ["XIN", "XMGD2", "XMGD1"], ["smpb", "vss", None, "g"])
+    a1, x = strip(c, "nfet_01v8", x, row_a, ["XIN"], ["smpb", "vss"])
+    a0, x = strip(c, "nfet_01v8", x + STRIP_GAP, row_a, ["XMGD2", "XMGD1"], ["vss", None, "g"])
     a2, x = strip(c, "nfet_01v8", x + STRIP_GAP, row_a, ["XDN", "XHN2", "XHN1"], ["late", "vss", None, "hs"])
     a3, x = strip(c, "nfet_01v8", x + STRIP_GAP, row_a, ["XMBG", "XMJN1", "XMJN2"], ["vss", "cb", "jg", "cb"])
     a4, x = strip(c, "nfet_01v8", x + STRIP_GAP, row_a, ["XMBOT"], ["vin", "cb"])
     a5, x = strip(c, "nfet_01v8", x + STRIP_GAP, row_a, ["XMGS2", "XMGS1"], ["vss", None, "gs"])
     a6, x = strip(c, "nfet_01v8", x + STRIP_GAP, row_a, ["XMN", "XMN"], ["vin", "top", "vin"])
-    for device, index in ((a1, 1), (a2, 1), (a3, 0), (a5, 0)):
+    for device, index in ((a1, 1), (a0, 0), (a2, 1), (a3, 0), (a5, 0)):
         li_to(c, device.regions[index], rail_y, (device.bottom + device.top) // 2)
 
     # PMOS ROW
@@ -200,9 +201,9 @@ def draw(canvas):
     one = Channel(c, ["top", "smpb", "smp", "hs", "jg", "cb", "late", "vdd", "g", "gs", "vin"], 3900)
     one.region("smpb", a1, 0)
     one.pad("smp", a1, 0)
-    one.pad("smpb", a1, 1)
-    one.pad("vdd", a1, 2)
-    one.region("g", a1, 3)
+    one.pad("smpb", a0, 0)
+    one.pad("vdd", a0, 1)
+    one.region("g", a0, 2)
     one.region("late", a2, 0)
     one.pad("smpb", a2, 0)
     one.pad("late", a2, 1)
@@ -256,7 +257,7 @@ def draw(canvas):
     # COLUMNS
     # met2 between the channels, each at its own x, landing on its net's track in each.
     between = {"smpb": 2400, "late": 3600, "hs": 4800, "jg": 6000, "g": 8400, "cb": 9900,
-               "gs": 12300, "vin": 14700, "top": 24400}
+               "gs": 12000, "vin": 14700, "top": 24400}
     for net, x in between.items():
         one.drop(net, x)
         two.drop(net, x)

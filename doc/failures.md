@@ -730,7 +730,7 @@ of a credible size that turns either row.
 - A gate capacitor on gs with both sides on vss, which might have passed as a shorted dummy, is
   compared by LVS: netgen reports the extra nfet gates on gs.
 
-The fault is open in signoff/pending.
+The stress row became the one that a drawn slip turns (below).
 
 Two more slips were drawn and extracted in scratch copies, of 7ae7614 (build/fault4) and of cbfa445
 (build/fault5).
@@ -740,6 +740,43 @@ and fast_low. Adding XMP in two 1 um fingers with top outside gives 0.0044, 0.00
 LSB, so the PMOS adds nothing. Both leave the 0.1 LSB row met. The four narrow fingers raise the
 on-resistance at slow from 764 to 891 ohm. sndr_slow was not run on it, because 891 ohm on the
 8.5 pF top plate still settles in about 200 time constants of the 1.5 us track.
+
+### XMCH in the schematic as drawn
+
+The schematic held XMCH as one 4.5 um device while the drawing has three 1.5 um fingers, which
+fall in another model bin. XMCH is now three instances, XMCH1 to XMCH3, each with the junction
+areas of the extraction (the outer fingers carry the 0.645 um2 end diffusions on ct). LVS passes
+and the extracted figures are unchanged, since the benches read the extracted netlist. The stress
+margin then became the gating row sampler_stress (at least 0 V at every corner), and the run ends
+in SIGNOFF PASS with +0.0120, +0.0027, +0.0196 and +0.0271 V at typical, slow, fast and fast_low
+(extracted, build/signoff_sampler_gate at e365e06).
+
+### The drawn fault: g between jg and cb
+
+With the stress row gating, the slip of the first drawing is a fault that LVS cannot see.
+tests/faults/sampler_g_route.patch lists g's track between jg and cb in the track order of both
+channels. The devices and connections do not change, so DRC and LVS pass on the faulted copy
+(build/scratch_g/build/lvs_fault). At e7d10e1 the faulted copy gives -0.0339, -0.0449, -0.0089
+and -0.0088 V of stress margin at typical, slow, fast and fast_low, and `signoff run
+signoff/sampler.toml` ends in SIGNOFF PASS with the fault caught (build/signoff_sampler_fault2).
+
+### Gate stress at ss, -40 C, 1.98 V
+
+Cause: between the corners, at ss, -40 C and 1.98 V, the margin was -2.6 mV (extracted, e365e06,
+`signoff sim signoff/sampler.toml sampler_ron --corner slow --at vdd=1.98`). At the start of the
+second track (3.3 us) g dips 43 mV below vss while ct stands 60 mV above vdd, so g - ct reaches
+2.083 V against 2.08 V. The same happens in both stress fixtures (build/cross, base.log).
+
+Fix: XMGD1 and XMGD2 were widened from 0.42 to 0.84 um, which holds g closer to vss. On the
+extracted netlist of e365e06 with only those two widths changed, the margin at the crossing went
+to +7.6 mV (build/cross, gd084.log). In the drawing the pair left XIN's strip for a strip of its
+own, and the gs column moved 0.3 um left, because the rise of gs from XMGS1 landed 30 nm from its
+via pad and Magic and KLayout reported met1 spacing. At cc6979e the crossing gives +0.0075 V
+(build/cross_sim). At the four corners the margin is +0.0180, +0.0053, +0.0181 and +0.0258 V, the
+droop 0.0024, 0.0017, 0.0060 and 0.0048 LSB, the on-resistance 646, 769, 596 and 860 ohm and the
+injection 0.036, 0.018, 0.066 and 0.074 LSB (build/signoff_sampler_final3 at cc6979e). The
+fault still turns the row there: -0.0174, -0.0210, +0.0021 and +0.0007 V at the four corners, so
+the run ends in SIGNOFF PASS with the fault caught. sndr_slow was not run on this drawing.
 
 ## Repaired comparator drawing
 

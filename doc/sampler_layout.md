@@ -66,6 +66,14 @@ there (doc/failures.md, "Drawn sampler"). The wider XMCH leaks ct away in track 
 drive at fast_low fell from 0.841 to 0.811 and the on-resistance there rose from 793 to 856 ohm.
 The clock energy grows by 27 to 46%, which has not been split by net yet.
 
+XMGD1 and XMGD2 were then widened from 0.42 to 0.84 um in a strip of their own, because the margin
+was -2.6 mV between the corners, at ss, -40 C and 1.98 V. On the extracted drawing of cc6979e
+(build/signoff_sampler_final3) the stress margin is +0.0180, +0.0053, +0.0181 and +0.0258 V at the
+four corners and +0.0075 V at that point (build/cross_sim). The injection rises by up to 0.013 LSB
+(0.074 LSB at fast_low) and the on-resistance by up to 4 ohm, and the droop stays below 0.0061 LSB.
+The stress margin is a gating row of signoff/sampler.toml, and the planted slip
+tests/faults/sampler_g_route.patch turns it.
+
 sndr at slow, with this extracted sampler and the other blocks on their schematics, is 60.33 dB
 against 60.34 dB with the drawing of 2bce039 (build/sndr_clean) (`signoff sim signoff/donut_sar.toml sndr --corner
 slow`, cbfa445, build/sndr_xmch). The whole donut_sar sign-off was not run.

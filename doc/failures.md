@@ -745,8 +745,8 @@ on-resistance at slow from 764 to 891 ohm. sndr_slow was not run on it, because 
 
 The schematic held XMCH as one 4.5 um device while the drawing has three 1.5 um fingers, which
 fall in another model bin. XMCH is now three instances, XMCH1 to XMCH3, each with the junction
-areas of the extraction (the outer fingers carry the 0.645 um2 end diffusions on ct). LVS passes
-and the extracted figures are unchanged, since the benches read the extracted netlist. The stress
+areas of the extraction (the outer fingers carry the 0.645 um2 end diffusions on ct). LVS passes,
+and the benches read the extracted netlist, so the change does not reach the figures. The stress
 margin then became the gating row sampler_stress (at least 0 V at every corner), and the run ends
 in SIGNOFF PASS with +0.0120, +0.0027, +0.0196 and +0.0271 V at typical, slow, fast and fast_low
 (extracted, build/signoff_sampler_gate at e365e06).

@@ -479,6 +479,84 @@ fixed in the plan.
      - Fill is kept off the matched cells at the top level.
      - Not built yet: the top level.
 
+
+Review of the drawn arrays and samplers
+---------------------------------------
+
+The change that drew the arrays and samplers (0779ffb to 174e393) was read against the
+specification and the plan by one reader who had no part in it. The reader ran the array's and the
+sampler's sign-offs, sampler_ron at the four crossings, sndr at slow on the merged tree, and an
+extraction of the array with a smaller met4 pad, and did not run adc or testmode. The findings
+and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - model_agreement at fast read 1.204 LSB with the arrays extracted, against 0.803 LSB before,
+       and stood in signoff/pending although the row had been met.
+     - serious
+     - The sampler's turn-off kicks the input pins by up to 1.5 mV within 20 ps of smp's edge, and
+       adc read the level there. adc now reads it 5 ns before the edge, where it is within 3 uV
+       of the source. The clocked conversion at fast agrees with the model within 0.005 LSB
+       (doc/failures.md). The pending row is gone.
+     - model_agreement at every corner in CI.
+   * - CR2
+     - The merged tree had not been signed off whole.
+     - serious
+     - `.ci/run` on a clean clone of the merged tree.
+     - The CI run named in the README.
+   * - CR3
+     - At ss, -40 C, 1.98 V a sampler gate was 2.6 mV past VDD + 0.1 V (XMCH's g against ct), and
+       the stress figure gated nothing.
+     - serious
+     - XMGD1 and XMGD2 go to 0.84 um, which holds g at vss as track starts. The stress margin is a
+       gating row, sampler_stress, at every corner.
+     - signoff/sampler.toml (+18.0, +5.3, +18.1 and +25.8 mV at the four corners) and sampler_ron
+       at the crossing (+7.5 mV, `signoff sim` at cc6979e).
+   * - CR4
+     - The sampler had no planted fault, so one of the two circuit faults was gone.
+     - serious
+     - sampler_g_route puts g's track between jg and cb, which LVS cannot see. It turns
+       sampler_stress at typical and slow. No slip of plausible size turned the droop row or
+       sndr_slow in three recorded attempts (doc/failures.md, "Drawn sampler").
+     - The fault run of signoff/sampler.toml.
+   * - CR5
+     - Magic's sky130 rules count met4 over met3 through the capm, so each element's extracted
+       coupling to the top plate is overstated by at least 0.17 fF a unit.
+     - minor
+     - Not fixed. The ratio errors move by under 0.003 units, and the model and the macro share
+       the netlist. It stands in signoff/pending.
+     - The reader's extraction with a 1.2 um met4 pad.
+   * - CR6
+     - The array's planted slip also breaks capm and met3 spacing, so DRC would catch it first.
+     - minor
+     - Not fixed. The slip turns sndr_slow as the plan asks, and the patch says that DRC sees it.
+     - The fault run of signoff/donut_sar.toml.
+   * - CR7
+     - The schematic had XMCH as one 4.5 um device where the drawing has three 1.5 um fingers.
+     - minor
+     - Three instances as drawn.
+     - The sampler's LVS.
+   * - CR8
+     - The sampler's sign-off loads it with the schematic array, which lost its wire estimates, so
+       it is about 0.58 pF lighter than the extracted array.
+     - minor
+     - Not fixed. The droop reads slightly high, which is the safe side.
+     - signoff/sampler.toml.
+   * - CR9
+     - The array's and the sampler's rows are not in the lock, so the project can edit them.
+     - minor
+     - The lock is kept outside the project. Until the rows are locked signoff notes them as the
+       project's own.
+     - signoff's note on each block run.
+
 State with the hand-drawn comparator and the model's new terms
 --------------------------------------------------------------
 

@@ -103,6 +103,7 @@ clip at about ±1.478 V differential instead of ±1.5 V.
 | fault | patch | turns from pass to fail |
 |---|---|---|
 | cdac_e5_coupling | tests/faults/cdac_e5_coupling.patch: e5's bottom plate drawn on under the top plate's straps, about one unit of coupling | sndr_slow |
+| sampler_g_route | tests/faults/sampler_g_route.patch: g's track listed between jg and cb in both channels of the drawn sampler | sampler_stress (signoff/sampler.toml) |
 | logic_step_index | tests/faults/logic_step_index.patch: the binary steps indexed from 10 - cycle | logic_bench |
 | layout_crossed_gate | tests/faults/layout_crossed_gate.patch: one half of the NMOS cross-quad with its gates on inn | lvs (signoff/comparator.toml) |
 

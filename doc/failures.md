@@ -684,4 +684,17 @@ simulation), model less transistor in LSB:
 | typical, read 5 ns before | +0.494 | -0.286 | -0.168 | -0.058 | -0.198 | -0.090 | +0.004 | +0.356 | 0.494 |
 
 benches/adc.py now reads the sampled level with donut_sar.waves.held_level, 5 ns before each
-sampling instant. The block runs and the model are unchanged.
+sampling instant. The block runs and the model are unchanged. adc on commit 79e9029 gives the
+same transistor codes as before and model_agree_lsb of 0.673 LSB at fast (build/adc_fast_fix) and
+0.494 LSB at typical (build/adc_typical_fix), the figures of the table above to the last digit.
+The block runs took 266.5 and 254.2 s of CPU against 209.3 and 198.8 s in build/adc_fast and
+build/adc_typical, with the same decks on a more loaded machine.
+
+The 0.673 LSB at +1425 mV is 0.17 LSB beyond the transistor code's own rounding. The plates of
+f_clocked sit 0.252 LSB above the last threshold there, 0.18 LSB above the comparator's offset,
+and yet build/adc_fast decided low. The same deck run with +1017.86 mV first and the
+comparator's output saved (build/scratch/exp/q_fast) decides as the transistors did at every step
+of +1017.86 mV (865) and of +1425 mV up to the last, where it decides high (1007), as the model
+does. So with sources in place of the logic the macro and the model agree, and what moves the
+last decision in adc is still open. The frame before differs (the input steps to the next level
+in mid-conversion in adc), and so do the cosimulated logic's edges.

@@ -689,7 +689,7 @@ same transistor codes as before and model_agree_lsb of 0.673 LSB at fast (build/
 0.494 LSB at typical (build/adc_typical_fix), the figures of the table above to the last digit.
 The block runs took 266.5 and 254.2 s of CPU against 209.3 and 198.8 s in build/adc_fast and
 build/adc_typical, with the same decks on a more loaded machine. At fast_low the same commit gives
-0.497 LSB (build/adc_fast_low_fix, worst at +610.71 mV), against 0.52 LSB on the schematic arrays.
+0.497 LSB (build/adc_fast_low_fix, worst at +610.71 mV).
 Slow was started on the same commit (build/adc_slow_fix) but had not finished when this note was
 written.
 

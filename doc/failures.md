@@ -690,8 +690,7 @@ same transistor codes as before and model_agree_lsb of 0.673 LSB at fast (build/
 The block runs took 266.5 and 254.2 s of CPU against 209.3 and 198.8 s in build/adc_fast and
 build/adc_typical, with the same decks on a more loaded machine. At fast_low the same commit gives
 0.497 LSB (build/adc_fast_low_fix, worst at +610.71 mV).
-Slow was started on the same commit (build/adc_slow_fix) but had not finished when this note was
-written.
+At slow it gives 0.420 LSB (build/adc_slow_fix), so the row is met at all four corners.
 
 The 0.673 LSB at +1425 mV is 0.17 LSB beyond the transistor code's own rounding. The plates of
 f_clocked sit 0.252 LSB above the last threshold there, 0.18 LSB above the comparator's offset,

@@ -409,8 +409,10 @@ def source_of(run, row, value):
     for folder in run_folders(run, row.bench, value.corner):
         if (folder / "cells.spice").is_file():
             cells = cells_of(folder / "cells.spice")
-            if cells.get("comparator"):
-                kinds.add("extracted" if all(cells.values()) else "extracted comparator")
+            drawn = sorted(name for name, extracted in cells.items() if extracted)
+            if drawn:
+                kinds.add("extracted" if len(drawn) == len(cells) else
+                          "extracted " + ", ".join(drawn))
             elif cells:
                 kinds.add("schematic")
     if not kinds:
@@ -603,7 +605,7 @@ def array_section(run, corners, typical):
     text += ["Each element's capacitance is its units at the corner's value plus its extracted "
              "coupling to the top plate. The error is against the ideal binary and segment "
              f"weights, with the array scaled to the ideal total (extracted, {typical}, "
-             f"`{project_folder(netlist)}`).", ""]
+             f"`{project_folder(netlist.parent)}/{netlist.name}`).", ""]
     text += table(["element", "units", "coupling (fF)", "effective units", "error (units)",
                    "error (ppm)"],
                   [[ratio.element, ratio.units, f"{ratio.coupling_f * 1e15:.2f}",
@@ -799,8 +801,8 @@ def write_datasheet(run, output, plots):
     # SPECIFICATION ROWS
     text += ["## Specification rows", "",
              "Each row of the specification at every corner it names. The source says whether a "
-             "figure comes from the model, the schematic or the extracted comparator. A macro "
-             "bench marked extracted comparator simulates the other blocks as schematics. A blank "
+             "figure comes from the model, the schematic or extracted layouts. A macro bench "
+             "marked with the blocks it extracted simulates the other blocks as schematics. A blank "
              "cell is a corner that the row does not judge. The margin is the worst over the "
              "corners that ran, and a negative one is a miss. A figure marked \"run log\" was "
              "printed by its run but left out of values.csv, since another run of the row gave no "

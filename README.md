@@ -20,50 +20,64 @@ the DAC at a code and puts every comparator decision on DOUT[0], so a tester can
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit c5d91fa with an empty HOME
-(`signoff run` on signoff/comparator.toml and signoff/donut_sar.toml, run folders
-build/signoff/comparator and build/signoff/donut_sar). Both ended in SIGNOFF PASS. In those runs
-the comparator is its extracted hand-drawn layout, and the sampler, arrays and drivers are
-schematics with junction areas and estimated wire loads. signoff labels such rows "on the
-schematic" because those three blocks are not drawn. The sndr rows and model_agreement come from
-the model, with its parameters from block runs of the same netlists at the same corner.
+The figures below are from `.ci/run` on a clean clone of commit b5e9ce5 with an empty HOME
+(`signoff run` on signoff/comparator.toml, cdac.toml, sampler.toml and donut_sar.toml, run folders
+build/signoff/comparator, build/signoff/cdac, build/signoff/sampler and build/signoff/donut_sar).
+In those runs the comparator, both arrays and both samplers are their extracted layouts, and the
+drivers are schematics with junction areas and estimated wire loads. signoff labels the macro's
+rows "on the schematic" because the drivers are not drawn. The sndr rows and model_agreement come
+from the model, with its parameters from block runs of the same netlists at the same corner.
 
 | row | figure | source | typical | slow | fast | fast_low | limit | worst margin |
 |---|---|---|---|---|---|---|---|---|
-| conversion_typical, conversion | adc.inl_lsb | extracted comparator | 0.42 LSB | 0.46 | 0.39 | 0.39 | 2 LSB | 1.54 LSB |
-| gain_error (reported) | adc.gain_error_pct | extracted comparator | 1.04% | 0.87 | 1.23 | 1.23 | none | |
-| model_agreement | adc.model_agree_lsb | model against extracted comparator | 0.506 LSB | 0.477 | 0.706 | 0.497 | 1 LSB | 0.294 LSB |
-| power | adc.power_uw | extracted comparator, routed logic | 6.72 uW | 5.41 | 13.44 | 9.99 | 25 uW at typical | 18.3 uW |
-| comparator_noise | cmp_noise.noise_mv | extracted | 0.377 mV rms | 0.258 | 0.503 | 0.596 | 1.0 mV rms | 0.404 mV |
-| comparator_offset | sigma of 40 seeds | extracted | 3.62 mV | | | | 5 mV | 1.38 mV |
-| comparator_energy | cmp_energy.energy_fj | extracted | 296.7 fJ | | | | 300 fJ at typical | 3.3 fJ |
-| preamp_energy (stretch) | cmp_energy.preamp_ratio_pct | extracted | 40.6% | 55.2 | 35.9 | 44.4 | 60% | 4.8 points |
-| testmode_offset | worst of 2 seeds | extracted comparator | 0.214 mV (0.214 and 0.148) | | | | 1.0 mV | 0.786 mV |
+| conversion_typical, conversion | adc.inl_lsb | extracted comparator, arrays and samplers | 0.00 LSB | 0.39 | 0.45 | 0.31 | 2 LSB | 1.55 LSB |
+| gain_error (reported) | adc.gain_error_pct | extracted comparator, arrays and samplers | 1.46% | 1.23 | 1.75 | 1.84 | none | |
+| model_agreement | adc.model_agree_lsb | model against the same | 0.418 LSB | 0.474 | 0.717 | 0.570 | 1 LSB | 0.283 LSB |
+| power | adc.power_uw | extracted blocks, routed logic | 6.79 uW | 5.47 | 13.52 | 10.07 | 25 uW at typical | 18.2 uW |
+| comparator_noise | cmp_noise.noise_mv | extracted | 0.266 mV rms | 0.181 | 0.334 | 0.379 | 1.0 mV rms | 0.621 mV |
+| comparator_offset | sigma of 40 seeds | extracted | 3.66 mV | | | | 5 mV | 1.34 mV |
+| comparator_energy | cmp_energy.energy_fj | extracted | 299.76 fJ | | | | 300 fJ at typical | 0.24 fJ |
+| preamp_energy (stretch) | cmp_energy.preamp_ratio_pct | extracted | 40.9% | 55.5 | 36.0 | 44.6 | 60% | 4.5 points |
+| testmode_offset | worst of 2 seeds | extracted blocks | 0.339 mV (0.339 and 0.057) | | | | 1.0 mV | 0.661 mV |
 | sndr_slow | sndr.sndr_db, worst of 20 draws | model | | 60.35 dB | | | 55 dB | 5.35 dB |
-| sndr_typical (stretch) | sndr.sndr_db, worst of 20 draws | model | 59.91 dB | | | | 58 dB | 1.91 dB |
+| sndr_typical (stretch) | sndr.sndr_db, worst of 20 draws | model | 60.09 dB | | | | 58 dB | 2.09 dB |
 | logic_bench | logic.failures | RTL in Icarus | 0 | | | | 0 | |
 | logic_reset | logic.unknown_outputs | RTL in Icarus | 0 | | | | 0 | |
 | flow_routing | flow.route_violations | routed sar_ctrl | 0 | | | | 0 | |
 | flow_setup | flow.setup_slack_ns, slow and fast, 5% derate | routed sar_ctrl | 310.08 ns | | | | 0 ns | 310.08 ns |
 | flow_hold | flow.hold_slack_ns, slow and fast, 5% derate | routed sar_ctrl | 0.114 ns | | | | 0 ns | 0.114 ns |
 
-Every binding row is met. comparator_energy has only 3.3 fJ of margin, where the drawing plan
-asks for 270 fJ, and signoff/pending keeps that target and the drawing's two other open targets
-(logic nets under 2 fF, coupling symmetry within 0.02 fF) as project rows. The extracted
-comparator's energy at the other corners (`signoff sim` of cmp_energy on c5d91fa) is 202.9 fJ at
-slow, 527.7 fJ at fast and 319.2 fJ at fast_low. The row is judged at typical only.
+The drawn blocks' own rows, each on its extracted layout alone:
 
-The power at typical is 0.99 uW of analog power and 5.74 uW of logic power from OpenSTA on the
-routed sar_ctrl at the run's activity, with every register's activity from the VCD. The logic
-misses its budget line, and the macro stays far inside the 25 uW row. The drawn comparator is
-15.9 um x 26.5 um (420 um2), and extraction gives 86.4 fF of wiring in all (comparator.wiring_fF),
-34.8 fF of it counted rail to rail on the nets that switch (doc/failures.md). The routed sar_ctrl
-has 363 cells in 3558 um2.
+| row | configuration | typical | slow | fast | fast_low | limit | worst margin |
+|---|---|---|---|---|---|---|---|
+| cdac_top_parasitic | signoff/cdac.toml | 87.5 fF | 87.5 | 87.5 | 87.5 | 150 fF | 62.5 fF |
+| sampler_droop | signoff/sampler.toml | 0.0024 LSB | 0.0017 | 0.0060 | 0.0048 | 0.1 LSB | 0.094 LSB |
+| sampler_stress | signoff/sampler.toml | +18.0 mV | +5.3 | +18.1 | +25.8 | 0 V | 5.3 mV |
+
+At typical the eight codes step by exactly 141, so the best-fit line passes through every code.
+Every binding row is met. comparator_energy has only 0.24 fJ of margin, where the drawing plan
+asks for 270 fJ, and signoff/pending keeps that target and the drawing's other open targets
+(logic nets under 2 fF, coupling symmetry within 0.02 fF, a vss line between clk and the input
+straps) as project rows. The array's row has no corner in it, since the wiring's capacitance
+comes from one extraction and the MIM units are subtracted at each corner's value.
+
+The power at typical is 1.07 uW of analog power (VDD 0.40, VREF 0.67, VCM 0.00 uW) and 5.72 uW
+of logic power from OpenSTA on the routed sar_ctrl at the run's activity, with every register's
+activity from the VCD. The logic misses its budget line, and the macro stays far inside the 25 uW
+row. The whole top plate beyond its units and element couplings, as the model takes it at VCM,
+is 181.2 fF at typical, 185.0 fF at slow, 159.5 fF at fast and 161.5 fF at fast_low, under the
+3% of the array at cap low (255 fF) that keeps the ±95% levels inside the DAC's range. The input
+range left is 98.14, 98.36, 98.08 and 98.05% of full scale. The routed sar_ctrl has 363 cells in
+3558 um2.
 
 ### Model
 
-In the CI run on c5d91fa the model's 20 draws give 60.35 dB at worst and 60.41 dB at the median at
-slow, and 59.91 and 59.96 dB at typical. Each line of the budget is the error that one effect alone
+In the CI run on b5e9ce5, on the extracted arrays and samplers, the model's 20 draws give 60.35 dB
+at worst and 60.44 dB at the median at slow, and 60.09 and 60.17 dB at typical. At slow its budget
+lines in the worst draw are 0.859 mV of quantization, 0.182 mV of comparator noise, 0.107 mV of
+capacitor mismatch and 0.247 mV from the top plate against voltage, 0.918 mV in all; kT/C and
+sampler tracking print 0.0000 mV there (0.018 and 0.037 mV at typical), which was not looked into. Each line of the budget is the error that one effect alone
 adds to an ideal converter, as the model finds it in the worst draw (mV rms, input-referred,
 differential). The table below is from the CI run on 7bc5d70, before the model's hold and decision
 terms and the hand-drawn comparator:
@@ -109,22 +123,30 @@ clip at about ±1.478 V differential instead of ±1.5 V.
 
 ### CPU time
 
-One thread a run, with up to eight runs at once, in the CI run on c5d91fa:
+One thread a run, with up to eight runs at once, in the CI run on b5e9ce5 (extracted comparator,
+arrays and samplers), beside the same benches on 0779ffb (extracted comparator, schematic arrays
+and samplers with wire estimates), which ran two at a time on a machine shared with other runs
+(`signoff sim`, build/before_adc):
 
 | bench | typical | slow | fast | fast_low |
 |---|---|---|---|---|
-| adc (transient, KLU) | 1247 s | 1297 | 1252 | 1270 |
-| adc (block runs for the model) | 208 s | 208 | 204 | 221 |
-| sndr (block runs and the model) | 253 s | 241 | | |
-| testmode, two seeds | 1403 and 1365 s | | | |
-| logic | 7.9 s | | | |
-| flow | 222 s | | | |
+| adc transient, b5e9ce5 | 1320 s | 1335 | 1272 | 1276 |
+| adc transient, 0779ffb | 1160 s | 1176 | 1165 | 1118 |
+| adc block runs, b5e9ce5 | 201 s | 197 | 191 | 194 |
+| adc block runs, 0779ffb | 215 s | 211 | 211 | 196 |
+| sndr (block runs and the model), b5e9ce5 | 241 s | 244 | | |
+| testmode, two seeds, b5e9ce5 | 1382 and 1371 s | | | |
+| testmode, two seeds, 0779ffb | 1295 and 1314 s | | | |
+| logic, b5e9ce5 | 6.8 s | | | |
+| flow, b5e9ce5 | 187 s | | | |
 
-cmp_energy took 120 to 124 s a corner (`/usr/bin/time` on `signoff sim`, extraction included) and
-a cmp_offset seed about 30 s. The whole `.ci/run` took 2503 s of wall time, over the 30 minutes that
-CI aims at. The sum of the benches above is about 12,000 s of CPU. testmode still starts after the
-four adc runs have begun their block runs, since signoff takes the runs in the order of the locked
-rows and the 40 offset seeds and four energy runs come first.
+The extracted arrays and samplers add 8 to 14% to adc's transient and 5 to 7% to testmode, from
+the wiring capacitors that the netlists now carry. The decks print no CPU time, so their share is
+read from each run's wall time under the full load of CI: 1994 s for the 40 offset seeds, 563 s
+for the four energy runs and 208 s for the four noise runs. With the two fault runs (242 s), the
+three block sign-offs and the build, the whole of `.ci/run` comes to about 12,900 s of CPU, over
+the 12,000 s it aims at, and it took 2212 s of wall time, over 30 minutes. Both stand in
+signoff/pending. testmode starts with the four adc runs, as the lock now orders its row.
 
 Two levers were used, each checked against its figures on the same netlist:
 
@@ -136,7 +158,7 @@ Two levers were used, each checked against its figures on the same netlist:
   points and sigma (5.935 mV) in less than half the CPU time. At 0.5 ns two seeds moved by 0.1 mV,
   so the step stays at 0.25 ns.
 
-The drawn comparator's own sign-off runs beside the build, so it adds no wall time.
+The three drawn blocks' own sign-offs run beside the build and the macro's run.
 
 The block benches are not run by `signoff run`. Their figures are from `make crossings` and the adc
 draws of `make mc` on commit c5d91fa, which doc/crossings.md holds in full with the crossings of the
@@ -399,13 +421,15 @@ steers one ngspice run frame by frame through ngspice's shared library.
 ## Status
 
 Every part of the specification is built and every binding row is met at its corners: the whole
-macro converts on transistors with the extracted hand-drawn comparator at all four corners, the
-model agrees with it within 0.71 LSB, the logic has its self-checking testbench, reset test and
-routed flow, and each of the four planted faults turns its item from pass to fail. Both
-configurations end in SIGNOFF PASS in the CI run on c5d91fa. signoff/pending, which CI prints, holds
-three targets of the comparator's drawing plan that the drawing does not yet meet (270 fJ, logic
-nets under 2 fF, coupling symmetry within 0.02 fF), so the energy row has 3.3 fJ of margin. CI took
-2503 s, over the 30 minutes that it aims at.
+macro converts on transistors with the extracted comparator, arrays and samplers at all four
+corners, the model agrees with it within 0.72 LSB, the logic has its self-checking testbench, reset
+test and routed flow, and each of the four planted faults turns its item from pass to fail. All
+four configurations end in SIGNOFF PASS in the CI run on b5e9ce5. signoff/pending, which CI
+prints, holds the targets of the comparator's drawing plan that the drawing does not meet (270 fJ,
+so the energy row has 0.24 fJ of margin, logic nets under 2 fF, coupling symmetry within 0.02 fF,
+a vss line between clk and the input straps), the array extraction's met4 over the capm, and CI's
+time (2212 s and about 12,900 s of CPU). The drivers are still schematics, the controller still
+draws 5.72 uW, and the macro's top level is not drawn.
 
 Design failures met so far, with their causes and fixes, are in doc/failures.md, the review of the
 plan is in doc/design_review.rst, and doc/datasheet.md is written by `make datasheet` from the

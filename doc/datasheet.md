@@ -2,9 +2,9 @@
 
 donut-sar is a 10-bit, 80 kS/s differential SAR ADC hard macro for SKY130. It samples the input through bootstrapped switches on the top plates of two capacitor arrays and switches them around VCM, so the comparator's input common mode stays at VCM for the whole conversion. The comparator is a bi-directional dynamic comparator: a PMOS pair charges the preamp nodes up from ground, and at half VDD a phase latch hands over to an NMOS pair and the regenerative latch. A production test mode holds the DAC at a code and puts every comparator decision on DOUT[0].
 
-At the typical corner the macro draws 6.722 uW from its supply and reference pins (adc bench, typical).
+At the typical corner the macro draws 6.792 uW from its supply and reference pins (adc bench, typical).
 
-Every figure on this page was read from the run folder `build/signoff/donut_sar` of a clone by scripts/datasheet.py. The folder is from commit c5d91fad2484 (report.json records none, so it is `git rev-parse HEAD` of the work tree that holds the folder, read when this page was written). It holds runs of adc, cmp_energy, cmp_noise, cmp_offset, flow, logic, sndr, testmode. A figure the folder lacks is printed as "not run", and a run that printed none as "no figure".
+Every figure on this page was read from the run folder `build/signoff/donut_sar` of a clone by scripts/datasheet.py. The folder is from commit b5e9ce5b045e (report.json records none, so it is `git rev-parse HEAD` of the work tree that holds the folder, read when this page was written). It holds runs of adc, cmp_energy, cmp_noise, cmp_offset, flow, logic, sndr, testmode. A figure the folder lacks is printed as "not run", and a run that printed none as "no figure".
 
 ## Pins
 
@@ -27,10 +27,10 @@ The top-plate parasitic shrinks the DAC's range to VREF C/(C + Cp), so codes cli
 
 | corner | differential input range | share of full scale |
 |---|---|---|
-| typical | ±1.479 V | 98.6% of 3 V p-p |
-| slow | ±1.481 V | 98.75% of 3 V p-p |
-| fast | ±1.479 V | 98.62% of 3 V p-p |
-| fast_low | ±1.479 V | 98.59% of 3 V p-p |
+| typical | ±1.472 V | 98.14% of 3 V p-p |
+| slow | ±1.475 V | 98.36% of 3 V p-p |
+| fast | ±1.471 V | 98.08% of 3 V p-p |
+| fast_low | ±1.471 V | 98.05% of 3 V p-p |
 
 ## Conversion frame
 
@@ -65,22 +65,22 @@ TM is taken at the rising edge that starts a frame and holds for that frame. At 
 
 ## Specification rows
 
-Each row of the specification at every corner it names. The source says whether a figure comes from the model, the schematic or the extracted comparator. A macro bench marked extracted comparator simulates the other blocks as schematics. A blank cell is a corner that the row does not judge. The margin is the worst over the corners that ran, and a negative one is a miss. A figure marked "run log" was printed by its run but left out of values.csv, since another run of the row gave no value.
+Each row of the specification at every corner it names. The source says whether a figure comes from the model, the schematic or extracted layouts. A macro bench marked with the blocks it extracted simulates the other blocks as schematics. A blank cell is a corner that the row does not judge. The margin is the worst over the corners that ran, and a negative one is a miss. A figure marked "run log" was printed by its run but left out of values.csv, since another run of the row gave no value.
 
 | row | figure | source | typical | slow | fast | fast_low | limit | worst margin | status |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion_typical | adc.inl_lsb (LSB) | extracted comparator | 0.4167 |  |  |  | at most 2 LSB | 1.583 LSB | met |
-| conversion | adc.inl_lsb (LSB) | extracted comparator | 0.4167 | 0.4643 | 0.3929 | 0.3929 | at most 2 LSB | 1.536 LSB | met |
-| gain_error | adc.gain_error_pct (%) | extracted comparator | 1.04 | 0.8686 | 1.228 | 1.228 | none, reported |  | reported (stretch) |
-| comparator_noise | cmp_noise.noise_mv (mV rms) | extracted | 0.377 | 0.2579 | 0.5034 | 0.5958 | at most 1 mV rms | 0.4042 mV rms | met |
-| comparator_offset | cmp_offset.offset_mv (mV) | extracted | 3.623 (sigma of 40) |  |  |  | at most 5 mV | 1.377 mV | met |
-| comparator_energy | cmp_energy.energy_fj (fJ) | extracted | 296.7 |  |  |  | at most 300 fJ | 3.301 fJ | met |
-| preamp_energy | cmp_energy.preamp_ratio_pct (%) | extracted | 40.63 | 55.22 | 35.86 | 44.43 | at most 60 % | 4.782 % | met (stretch) |
-| power | adc.power_uw (uW) | extracted comparator | 6.722 |  |  |  | at most 25 uW | 18.28 uW | met |
-| testmode_offset | testmode.offset_error_mv (mV) | extracted comparator | 0.2142 (worst of 2 samples) |  |  |  | at most 1 mV | 0.7858 mV | met |
-| sndr_slow | sndr.sndr_db (dB) | model |  | 60.34 |  |  | at least 55 dB | 5.345 dB | met |
-| sndr_typical | sndr.sndr_db (dB) | model | 59.91 |  |  |  | at least 58 dB | 1.913 dB | met (stretch) |
-| model_agreement | adc.model_agree_lsb (LSB) | model | 0.5059 | 0.4771 | 0.7063 | 0.4966 | at most 1 LSB | 0.2937 LSB | met |
+| conversion_typical | adc.inl_lsb (LSB) | extracted cdac, comparator, sampler | 0 |  |  |  | at most 2 LSB | 2 LSB | met |
+| conversion | adc.inl_lsb (LSB) | extracted cdac, comparator, sampler | 0 | 0.3929 | 0.4524 | 0.3095 | at most 2 LSB | 1.548 LSB | met |
+| gain_error | adc.gain_error_pct (%) | extracted cdac, comparator, sampler | 1.46 | 1.228 | 1.751 | 1.837 | none, reported |  | reported (stretch) |
+| testmode_offset | testmode.offset_error_mv (mV) | extracted cdac, comparator, sampler | 0.3387 (worst of 2 samples) |  |  |  | at most 1 mV | 0.6613 mV | met |
+| comparator_noise | cmp_noise.noise_mv (mV rms) | extracted | 0.2657 | 0.1812 | 0.3344 | 0.3791 | at most 1 mV rms | 0.6209 mV rms | met |
+| comparator_offset | cmp_offset.offset_mv (mV) | extracted | 3.659 (sigma of 40) |  |  |  | at most 5 mV | 1.341 mV | met |
+| comparator_energy | cmp_energy.energy_fj (fJ) | extracted | 299.8 |  |  |  | at most 300 fJ | 0.237 fJ | met |
+| preamp_energy | cmp_energy.preamp_ratio_pct (%) | extracted | 40.92 | 55.51 | 36.04 | 44.64 | at most 60 % | 4.491 % | met (stretch) |
+| power | adc.power_uw (uW) | extracted cdac, comparator, sampler | 6.792 |  |  |  | at most 25 uW | 18.21 uW | met |
+| sndr_slow | sndr.sndr_db (dB) | model |  | 60.35 |  |  | at least 55 dB | 5.351 dB | met |
+| sndr_typical | sndr.sndr_db (dB) | model | 60.09 |  |  |  | at least 58 dB | 2.085 dB | met (stretch) |
+| model_agreement | adc.model_agree_lsb (LSB) | model | 0.4177 | 0.4737 | 0.7173 | 0.5704 | at most 1 LSB | 0.2827 LSB | met |
 | logic_bench | logic.failures | RTL in Icarus | 0 |  |  |  | at most 0 | 0 | met |
 | logic_reset | logic.unknown_outputs | RTL in Icarus | 0 |  |  |  | at most 0 | 0 | met |
 | flow_routing | flow.route_violations | routed netlist | 0 |  |  |  | at most 0 | 0 | met |
@@ -89,27 +89,27 @@ Each row of the specification at every corner it names. The source says whether 
 
 ## Linearity and model agreement
 
-The adc bench converts 8 DC levels on the whole macro, then the model converts the same held inputs with noise off. It simulates the extracted comparator with the cdac, the dacdrv and the sampler as schematics.
+The adc bench converts 8 DC levels on the whole macro, then the model converts the same held inputs with noise off. It simulates the extracted cdac and the extracted comparator and the extracted sampler with the dacdrv as schematics.
 
 | corner | INL (LSB) | gain error (%) | offset (code) | model agreement (LSB) |
 |---|---|---|---|---|
-| typical | 0.4167 | 1.04 | 511.375 | 0.5059 |
-| slow | 0.4643 | 0.8686 | 511.375 | 0.4771 |
-| fast | 0.3929 | 1.228 | 511.375 | 0.7063 |
-| fast_low | 0.3929 | 1.228 | 511.375 | 0.4966 |
+| typical | 0 | 1.46 | 511.5 | 0.4177 |
+| slow | 0.3929 | 1.228 | 511.375 | 0.4737 |
+| fast | 0.4524 | 1.751 | 511.25 | 0.7173 |
+| fast_low | 0.3095 | 1.837 | 511.5 | 0.5704 |
 
 Codes and model differences (model code, unrounded, less transistor code, in LSB) at each level:
 
 | level (mV) | typical code, model difference | slow code, model difference | fast code, model difference | fast_low code, model difference |
 |---|---|---|---|---|
-| -1425 | 20, -0.316 | 21, -0.313 | 19, -0.420 | 19, -0.337 |
-| -1017.9 | 160, +0.276 | 161, +0.041 | 160, -0.706 | 160, -0.425 |
-| -610.71 | 301, -0.242 | 301, +0.267 | 300, +0.254 | 300, +0.281 |
-| -203.57 | 441, +0.208 | 441, +0.382 | 441, +0.039 | 441, +0.010 |
-| 203.57 | 582, -0.391 | 581, +0.477 | 582, -0.234 | 582, -0.187 |
-| 610.71 | 722, +0.047 | 722, -0.406 | 722, +0.559 | 722, +0.497 |
-| 1017.9 | 862, +0.506 | 862, -0.239 | 863, +0.496 | 863, +0.261 |
-| 1425 | 1003, +0.230 | 1002, +0.172 | 1004, +0.347 | 1004, +0.162 |
+| -1425 | 18, -0.418 | 19, -0.215 | 16, +0.260 | 16, +0.239 |
+| -1017.9 | 159, -0.210 | 160, -0.320 | 158, -0.227 | 158, -0.254 |
+| -610.71 | 300, -0.094 | 300, +0.408 | 299, +0.435 | 299, +0.420 |
+| -203.57 | 441, +0.009 | 441, +0.167 | 441, -0.188 | 441, -0.191 |
+| 203.57 | 582, -0.137 | 582, -0.279 | 582, +0.040 | 582, +0.043 |
+| 610.71 | 723, -0.036 | 722, +0.474 | 723, +0.559 | 724, -0.570 |
+| 1017.9 | 864, +0.051 | 863, +0.147 | 865, +0.072 | 865, +0.089 |
+| 1425 | 1005, +0.395 | 1004, +0.191 | 1006, +0.717 | 1007, -0.262 |
 
 ![Codes and INL at each level, adc bench at typical](adc_transfer.png)
 
@@ -119,10 +119,10 @@ Mean power over the conversions of the adc bench, in uW. A pin that returns char
 
 | corner | VDD | VREF | VCM | analog | logic (OpenSTA) | total |
 |---|---|---|---|---|---|---|
-| typical | 0.3785 | 0.6065 | 0 | 0.985 | 5.737 | 6.722 |
-| slow | 0.2878 | 0.7144 | 0 | 1.002 | 4.403 | 5.405 |
-| fast | 1.661 | 0.5117 | 0 | 2.173 | 11.26 | 13.44 |
-| fast_low | 1.017 | 1.72 | 0 | 2.737 | 7.258 | 9.995 |
+| typical | 0.401 | 0.6698 | 0 | 1.071 | 5.721 | 6.792 |
+| slow | 0.308 | 0.7786 | 0 | 1.087 | 4.382 | 5.468 |
+| fast | 1.693 | 0.5745 | 0 | 2.267 | 11.25 | 13.52 |
+| fast_low | 1.04 | 1.783 | 0 | 2.823 | 7.246 | 10.07 |
 
 ## SNDR from the model
 
@@ -130,27 +130,27 @@ The sndr bench runs the blocks at the corner, takes the comparator's offset and 
 
 | figure | typical | slow |
 |---|---|---|
-| SNDR, worst draw (dB) | 59.91 | 60.34 |
-| SNDR, median draw (dB) | 59.96 | 60.41 |
-| SNDR from the budget lines (dB) | 59.84 | 60.27 |
-| quantization | 0.8454 | 0.8454 |
-| comparator noise | 0.3783 | 0.2654 |
-| kT/C | 0.0357 | 0.028 |
-| capacitor mismatch | 0.0563 | 0.0393 |
-| sampler tracking | 0.0441 | 0.0484 |
-| top plate parasitic | 0.2527 | 0.222 |
-| sum of the lines | 0.9634 | 0.916 |
+| SNDR, worst draw (dB) | 60.09 | 60.35 |
+| SNDR, median draw (dB) | 60.17 | 60.44 |
+| SNDR from the budget lines (dB) | 59.98 | 60.25 |
+| quantization | 0.8646 | 0.859 |
+| comparator noise | 0.2734 | 0.1817 |
+| kT/C | 0.0175 | 0 |
+| capacitor mismatch | 0.1169 | 0.1071 |
+| sampler tracking | 0.0366 | 0 |
+| top plate parasitic | 0.2442 | 0.2466 |
+| sum of the lines | 0.9472 | 0.9183 |
 
 ![Spectrum of the worst draw, model, slow corner](sndr_spectrum.png)
 
 ## Comparator
 
-The comparator is the one drawn block. Its own sign-off run (`build/signoff/comparator`) gives:
+The comparator's own sign-off run (`build/signoff/comparator`) gives:
 
 | figure | value |
 |---|---|
-| area | 420.1 um2 |
-| extracted wiring capacitance | 86.37 fF |
+| area | 435.7 um2 |
+| extracted wiring capacitance | 94.14 fF |
 | DRC | pass |
 | LVS | pass |
 
@@ -158,10 +158,10 @@ The noise is an estimate: .noise at each preamp phase's operating point, integra
 
 | corner | noise (mV rms) | PMOS phase (mV rms) | NMOS phase (mV rms) | PMOS share (%) | source |
 |---|---|---|---|---|---|
-| typical | 0.377 | 0.2409 | 0.5718 | 35.82 | extracted |
-| slow | 0.2579 | 0.1656 | 0.4351 | 43.04 | extracted |
-| fast | 0.5034 | 0.3216 | 0.7233 | 31.86 | extracted |
-| fast_low | 0.5958 | 0.3485 | 0.9339 | 37.78 | extracted |
+| typical | 0.2657 | 0.2387 | 0.4216 | 41.52 | extracted |
+| slow | 0.1812 | 0.164 | 0.3223 | 49.84 | extracted |
+| fast | 0.3344 | 0.3194 | 0.497 | 37.09 | extracted |
+| fast_low | 0.3791 | 0.3471 | 0.6203 | 44.09 | extracted |
 
 ![Preamp nodes through one decision](preamp_nodes.png)
 
@@ -171,17 +171,53 @@ The preamp plot is made by `make plot` from the cmp_wave bench at typical on the
 
 The layout plot is made by `make plot` from build/gds/comparator.gds.
 
+## Drawn blocks
+
+The arrays and samplers are drawn like the comparator, each signed off on its own extracted layout by its own configuration. The run folders sit beside this one.
+
+| block | run | area | extracted wiring | DRC | LVS | own row at the corners | verdict |
+|---|---|---|---|---|---|---|---|
+| cdac | `build/signoff/cdac` | 15422 um2 | 1185 fF | pass | pass | 87.52 to 87.52 fF (cdac_top_parasitic) | PASS |
+| sampler | `build/signoff/sampler` | 1053 um2 | 102 fF | pass | pass | 0.001653 to 0.006007 LSB (sampler_droop) | PASS |
+
+## Capacitor array
+
+Each element's capacitance is its units at the corner's value plus its extracted coupling to the top plate. The error is against the ideal binary and segment weights, with the array scaled to the ideal total (extracted, typical, `build/signoff/donut_sar/netlists/cdac.spice`).
+
+| element | units | coupling (fF) | effective units | error (units) | error (ppm) |
+|---|---|---|---|---|---|
+| e0 | 1 | 1.18 | 1.0596 | +0.0104 | +10395 |
+| e1 | 2 | 2.37 | 2.1195 | +0.0210 | +10492 |
+| e2 | 4 | 4.57 | 4.2301 | +0.0335 | +8374 |
+| e3 | 8 | 7.78 | 8.3920 | +0.0020 | +247 |
+| e4 | 16 | 15.12 | 16.7621 | -0.0169 | -1058 |
+| e5 | 32 | 31.50 | 33.5875 | +0.0265 | +828 |
+| e6 | 64 | 61.80 | 67.1140 | -0.0053 | -82 |
+| e7 | 64 | 61.84 | 67.1163 | -0.0031 | -48 |
+| e8 | 64 | 61.84 | 67.1163 | -0.0031 | -48 |
+| e9 | 64 | 61.84 | 67.1163 | -0.0031 | -48 |
+| e10 | 64 | 61.84 | 67.1163 | -0.0031 | -48 |
+| e11 | 64 | 61.84 | 67.1163 | -0.0031 | -48 |
+| e12 | 64 | 60.74 | 67.0609 | -0.0558 | -872 |
+
+The whole top plate beyond its units and element couplings, as the model takes it from the charge block run of the macro's netlist at each corner:
+
+- typical: whole top-plate parasitic P 150.2 / 181.2 / 172.0 fF at 0 V / VCM / 2 VCM, beyond the units and element couplings; whole top-plate parasitic N 150.3 / 181.3 / 172.1 fF at 0 V / VCM / 2 VCM, beyond the units and element couplings
+- slow: whole top-plate parasitic P 150.8 / 185.0 / 172.6 fF at 0 V / VCM / 2 VCM, beyond the units and element couplings; whole top-plate parasitic N 151.0 / 185.1 / 172.7 fF at 0 V / VCM / 2 VCM, beyond the units and element couplings
+- fast: whole top-plate parasitic P 134.7 / 159.5 / 215.0 fF at 0 V / VCM / 2 VCM, beyond the units and element couplings; whole top-plate parasitic N 134.8 / 159.6 / 215.1 fF at 0 V / VCM / 2 VCM, beyond the units and element couplings
+- fast_low: whole top-plate parasitic P 135.5 / 161.5 / 213.7 fF at 0 V / VCM / 2 VCM, beyond the units and element couplings; whole top-plate parasitic N 135.6 / 161.6 / 213.9 fF at 0 V / VCM / 2 VCM, beyond the units and element couplings
+
 ## CPU time
 
-The CPU time of each run, one ngspice thread a run, as the command benches print it (cpu_s). The decks print none. report.json gives 2107 s of wall time for the whole spec check and no time for a single bench.
+The CPU time of each run, one ngspice thread a run, as the command benches print it (cpu_s). The decks print none. report.json gives 1768 s of wall time for the whole spec check and no time for a single bench.
 
 | bench | typical | slow | fast | fast_low |
 |---|---|---|---|---|
-| adc | 1247 s | 1297 s | 1252 s | 1270 s |
+| adc | 1320 s | 1335 s | 1272 s | 1276 s |
 | cmp_energy | not recorded | not recorded | not recorded | not recorded |
 | cmp_noise | not recorded | not recorded | not recorded | not recorded |
 | cmp_offset | not recorded (40 samples) | not run | not run | not run |
-| flow | 221.5 s | not run | not run | not run |
-| logic | 7.9 s | not run | not run | not run |
-| sndr | 252.9 s | 240.9 s | not run | not run |
-| testmode | 1403 s, 1365 s | not run | not run | not run |
+| flow | 187.1 s | not run | not run | not run |
+| logic | 6.8 s | not run | not run | not run |
+| sndr | 240.7 s | 244.2 s | not run | not run |
+| testmode | 1382 s, 1371 s | not run | not run | not run |

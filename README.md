@@ -160,23 +160,26 @@ Two levers were used, each checked against its figures on the same netlist:
 
 The three drawn blocks' own sign-offs run beside the build and the macro's run.
 
-The block benches are not run by `signoff run`. Their figures are from `make crossings` and the adc
-draws of `make mc` on commit c5d91fa, which doc/crossings.md holds in full with the crossings of the
-ranges outside the locked corners.
+The macro's configuration does not run its block benches. Their figures below are from
+`signoff sim` of signoff/donut_sar.toml at the four corners and of benches/ranges.toml at the
+four crossings, on the drawn blocks of b5e9ce5 (build/crossings/corners and
+build/crossings/crossings), with the samplers, arrays and comparator extracted and the drivers on
+their schematic. doc/crossings.md still holds the full tables of c5d91fa, with the samplers and
+arrays on their schematics, since `make mc` was not run again.
 
-| block bench | figure | typical | slow | fast | fast_low | budget |
-|---|---|---|---|---|---|---|
-| sampler_ron | worst on-resistance, 0 to 1.5 V | 617 ohm | 693 | 585 | 790 | 1 kohm |
-| sampler_ron | spread of its even part | 28.6 ohm | 24.9 | 27.4 | 39.0 | 300 ohm |
-| sampler_ron | differential injection at ±95% | 0.057 LSB | 0.040 | 0.083 | 0.093 | 0.2 LSB |
-| sampler_ron | largest gate-to-source or gate-to-drain voltage | 1.872 V | 1.700 | 2.056 | 1.687 | VDD + 0.1 V |
-| sampler_hold | droop over a frame, inputs swapped | 0.0018 LSB | 0.0010 | 0.0128 | 0.0120 | 0.1 LSB |
-| dacdrv_settle | 64-unit segment error after 300 ns | 1e-11 LSB | 2e-11 | 1e-9 | 0.017 | 0.25 LSB |
-| dacdrv_settle | break-before-make gap | 0.19 ns | 0.33 | 0.13 | 0.17 | above zero |
-| cmp_delay | decision at 0.1 mV from the trip point, timed at q, extracted | 43.9 ns | 94.0 | 29.2 | 52.1 | 200 ns |
+| block bench | figure | typical | slow | fast | fast_low | ss 1.98 V | ff 1.8 V | ss passives low | ff passives high | budget |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sampler_ron | worst on-resistance, 0 to 1.5 V (ohm) | 646 | 769 | 596 | 860 | 506 | 692 | 800 | 581 | 1000 |
+| sampler_ron | spread of its even part (ohm) | 30.9 | 28.3 | 26.2 | 26.8 | 16.9 | 28.1 | 27.3 | 26.0 | 300 |
+| sampler_ron | differential injection at ±95% (LSB) | 0.035 | 0.018 | 0.065 | 0.068 | 0.015 | 0.067 | 0.024 | 0.043 | 0.2 |
+| sampler_ron | gate stress margin to VDD + 0.1 V (mV) | 18.0 | 5.3 | 18.1 | 25.8 | 7.6 | 21.2 | 5.3 | 18.0 | 0 |
+| sampler_hold | droop over a frame, inputs swapped (LSB) | 0.0020 | 0.0016 | 0.0058 | 0.0046 | 0.0024 | 0.0050 | 0.0022 | 0.0042 | 0.1 |
+| dacdrv_settle | 64-unit segment error after 300 ns (LSB) | 1e-11 | 2e-11 | 1e-9 | 0.017 | 1e-11 | 3e-4 | 2e-11 | 1e-9 | 0.25 |
+| dacdrv_settle | break-before-make gap (ns) | 0.20 | 0.33 | 0.13 | 0.17 | 0.19 | 0.14 | 0.33 | 0.13 | above 0 |
+| cmp_delay | decision at 0.1 mV from the trip point, timed at q (ns) | 44.4 | 95.2 | 29.6 | 52.7 | 36.6 | 38.0 | 95.2 | 29.6 | 200 |
 
-At the crossings cmp_delay gives 36.1 ns (ss, -40 C, 1.98 V), 37.5 ns (ff, 85 C, 1.8 V), 94.0 ns
-(ss with passives low) and 29.2 ns (ff with passives high).
+The array's own row was not run at the crossings, since its extracted wiring has no corner and
+the row subtracts the units at the corner's value.
 
 ## Pins
 

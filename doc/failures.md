@@ -632,7 +632,8 @@ the macro's at every level at typical and within 0.004 LSB at fast (0.051 LSB fo
 alone at fast). So the sampled charge, the plate's curve and the hold term account for the whole
 static state of both plates at fast, and the 1.2 LSB that the model misses there arises during
 the conversion itself: in the decisions or in the DAC steps, which the static check leaves out.
-We did not run a check that separates the two, so the row stays pending with no fix.
+We did not run a check that separates the two at this point. The clocked checks under "Model"
+below did, and found the cause in the bench's read of the sampled level, not in the model.
 
 ## Drawn sampler
 

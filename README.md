@@ -282,9 +282,10 @@ donut_sar/model.py follows the charge on each top plate. At the sampling instant
 Q = sum C_i (V_s - VCM) + Q_par(V_s), and after every DAC step the plate settles where
 sum C_i (V - V_b,i) + Q_par(V) = Q + Q_hold(V_in) + Q_dec(V_d), solved by Newton's method for all
 samples at once. C_i are the elements of the cdac subcircuit in the bench's netlist, each built from
-units of the corner's value, and a draw gives every unit its own error from the kit's MIM matching
-coefficient. Q_par is the rest of the plate, the comparator's input pair, the sampler's junctions and
-the wiring, as one sweep sees it. The comparator decides on the plates' difference against its
+units of the corner's value plus the element's own extracted coupling to the top plate, and a draw
+gives every unit its own error from the kit's MIM matching coefficient. Q_par is the rest of the
+plate, the comparator's input pair, the sampler's junctions and the wiring of all three drawn
+blocks and the estimated route between them, as one sweep sees it. The comparator decides on the plates' difference against its
 offset, with its noise added at each decision, and the elements move as sar_ctrl moves them. The
 sampled voltage lags the input by the sampler's on-resistance at the input's level times the
 plate's capacitance, and carries kT/C noise.

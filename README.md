@@ -144,9 +144,14 @@ The extracted arrays and samplers add 8 to 14% to adc's transient and 5 to 7% to
 the wiring capacitors that the netlists now carry. The decks print no CPU time, so their share is
 read from each run's wall time under the full load of CI: 1994 s for the 40 offset seeds, 563 s
 for the four energy runs and 208 s for the four noise runs. With the two fault runs (242 s), the
-three block sign-offs and the build, the whole of `.ci/run` comes to about 12,900 s of CPU, over
-the 12,000 s it aims at, and it took 2212 s of wall time, over 30 minutes. Both stand in
-signoff/pending. testmode starts with the four adc runs, as the lock now orders its row.
+three block sign-offs and the build, the whole of `.ci/run` came to about 12,900 s of CPU and
+2212 s of wall time, with other simulations running on the machine. A second `.ci/run` on a clean
+clone of 8e183e6 (the same circuits and layouts, only documents and the datasheet script changed)
+gave the same figures in 1862 s of wall time with the machine to itself. There adc took 1032 to
+1076 s of transient and 228 to 258 s of block runs a corner, testmode 1251 and 1170 s, and all of
+CI about 11,500 s of CPU, within the 12,000 s it aims at. The wall time is over 30 minutes in both
+runs and stands in signoff/pending. testmode starts with the four adc runs, as the lock now
+orders its row.
 
 Two levers were used, each checked against its figures on the same netlist:
 
@@ -432,7 +437,7 @@ four configurations end in SIGNOFF PASS in the CI run on b5e9ce5. signoff/pendin
 prints, holds the targets of the comparator's drawing plan that the drawing does not meet (270 fJ,
 so the energy row has 0.24 fJ of margin, logic nets under 2 fF, coupling symmetry within 0.02 fF,
 a vss line between clk and the input straps), the array extraction's met4 over the capm, and CI's
-time (2212 s and about 12,900 s of CPU). The drivers are still schematics, the controller still
+wall time (1862 s on 8e183e6). The drivers are still schematics, the controller still
 draws 5.72 uW, and the macro's top level is not drawn.
 
 Design failures met so far, with their causes and fixes, are in doc/failures.md, the review of the

@@ -140,8 +140,9 @@ and samplers with wire estimates), which ran two at a time on a machine shared w
 | logic, b5e9ce5 | 6.8 s | | | |
 | flow, b5e9ce5 | 187 s | | | |
 
-The extracted arrays and samplers add 8 to 14% to adc's transient and 5 to 7% to testmode, from
-the wiring capacitors that the netlists now carry. The decks print no CPU time, so their share is
+Between these two runs adc's transient rose by 8 to 14% and testmode's by 5 to 7%, but the CPU
+figures move with the machine's load by more than that (see the second CI run below), so the cost
+of the extracted wiring is at most that. The decks print no CPU time, so their share is
 read from each run's wall time under the full load of CI: 1994 s for the 40 offset seeds, 563 s
 for the four energy runs and 208 s for the four noise runs. With the two fault runs (242 s), the
 three block sign-offs and the build, the whole of `.ci/run` came to about 12,900 s of CPU and

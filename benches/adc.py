@@ -20,7 +20,7 @@ POWER_PINS = {"vdd": ("v(vdd)", "i(vsup)"), "vref": ("v(vref)", "i(vref)"),
 DOUT = [f"v(dout{bit})" for bit in range(10)]
 # The sampler's turn-off lifts the input pins through their 100 ohm sources by up to 1.5 mV
 # within 20 ps of smp's edge, so the sampled level is read this long before it.
-SAMPLE_LEAD = 5e-9
+SAMPLE_AHEAD = 5e-9
 
 
 def input_levels(vref):
@@ -72,8 +72,8 @@ def main():
     if len(codes) < LEVELS:
         raise RuntimeError(f"only {len(codes)} conversions finished, {LEVELS} expected")
     codes = codes[:LEVELS]
-    plus = held_level(waves, "v(vinp)", instants[:LEVELS], SAMPLE_LEAD)
-    minus = held_level(waves, "v(vinn)", instants[:LEVELS], SAMPLE_LEAD)
+    plus = held_level(waves, "v(vinp)", instants[:LEVELS], SAMPLE_AHEAD)
+    minus = held_level(waves, "v(vinn)", instants[:LEVELS], SAMPLE_AHEAD)
     held = plus - minus
     for level, sample in zip(levels, held):
         if abs(sample - level) > 0.02:

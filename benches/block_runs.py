@@ -369,7 +369,7 @@ def write_parameters(corner, folder, with_noise):
     # sweep alone.
     elements, dummies = model.read_array(corner.netlist)
     coupling = model.read_coupling(corner.netlist)
-    fixed = (sum(elements) + dummies) * unit + sum(coupling)
+    fixed = model.fixed_capacitance(elements, dummies, unit, coupling)
     sweep = model.Parameters(
         corner=corner.name, source=source, vref=corner.vref, vcm=corner.vcm,
         temperature_c=scalars["temperature_c"], unit_f=unit, unit_sigma=0.0, elements=elements,

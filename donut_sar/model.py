@@ -195,6 +195,12 @@ def read_coupling(netlist):
     return [coupling[name] for name in elements]
 
 
+def fixed_capacitance(elements, dummies, unit_f, coupling):
+    """Capacitance of one top plate that does not move with its voltage: the units at the
+    corner's value and each element's coupling to the plate."""
+    return (sum(elements) + dummies) * unit_f + sum(coupling)
+
+
 def kit_unit_sigma(edge_um):
     """Relative sigma of one unit: the kit's MIM matching coefficient over the root of the
     unit's area grown by the corner's edge term."""
@@ -264,7 +270,8 @@ class Parameters:
             side_corner, _, voltage, total = read_curve(name, "top_v", "capacitance_f")
             if side_corner != corner:
                 raise ModelInputError(f"{name}: corner {side_corner}, the others {corner}")
-            parasitic[side] = Curve(voltage, total - units * scalars["unit_f"] - sum(coupling))
+            parasitic[side] = Curve(voltage, total - fixed_capacitance(
+                elements, dummies, scalars["unit_f"], coupling))
             if np.any(parasitic[side].y < 0):
                 raise ModelInputError(f"{name}: less capacitance than the {units} units and "
                                       "their couplings alone")
@@ -343,7 +350,7 @@ class Parameters:
 
     def side_capacitance(self, voltage, side="p"):
         parasitic = self.parasitic_p if side == "p" else self.parasitic_n
-        return ((sum(self.elements) + self.dummies) * self.unit_f + self.couplings().sum()
+        return (fixed_capacitance(self.elements, self.dummies, self.unit_f, self.couplings())
                 + parasitic.at(voltage))
 
     def ktc_v(self, voltage):

@@ -39,14 +39,14 @@ def sampling_instants(waves, threshold):
     return edges(waves["time"], waves["v(smp)"], threshold, rising=False)
 
 
-def held_level(waves, name, instants, lead):
-    """Value of a vector `lead` seconds before each instant, interpolated."""
+def held_level(waves, name, instants, ahead):
+    """Value of a vector `ahead` seconds before each instant, interpolated."""
     if name not in waves:
         raise RuntimeError(f"no vector {name} in the waves")
-    times = np.asarray(instants, dtype=float) - lead
+    times = np.asarray(instants, dtype=float) - ahead
     time = waves["time"]
     if times.size and (times.min() < time[0] or times.max() > time[-1]):
-        raise RuntimeError(f"{name} is not saved {lead * 1e9:g} ns before every instant")
+        raise RuntimeError(f"{name} is not saved {ahead * 1e9:g} ns before every instant")
     return np.interp(times, time, waves[name])
 
 

@@ -548,8 +548,9 @@ and what was done:
      - The sampler's sign-off loads it with the schematic array, which lost its wire estimates, so
        it is about 0.58 pF lighter than the extracted array.
      - minor
-     - Not fixed. The droop reads slightly high, which is the safe side.
-     - signoff/sampler.toml.
+     - signoff/sampler.toml lists the drawn array as a cell, so its benches load the sampler with
+       the extracted array, as the macro does.
+     - signoff/sampler.toml (droop 0.0020 to 0.0058 LSB, stress margin 5.3 to 25.8 mV).
    * - CR9
      - The array's and the sampler's rows are not in the lock, so the project can edit them.
      - minor

@@ -47,12 +47,13 @@ from the model, with its parameters from block runs of the same netlists at the 
 | flow_setup | flow.setup_slack_ns, slow and fast, 5% derate | routed sar_ctrl | 310.08 ns | | | | 0 ns | 310.08 ns |
 | flow_hold | flow.hold_slack_ns, slow and fast, 5% derate | routed sar_ctrl | 0.114 ns | | | | 0 ns | 0.114 ns |
 
-The drawn blocks' own rows, each on its extracted layout alone:
+The drawn blocks' own rows, each on its extracted layout alone (the sampler's rows with the
+extracted arrays as its load, as in the run on the final commit):
 
 | row | configuration | typical | slow | fast | fast_low | limit | worst margin |
 |---|---|---|---|---|---|---|---|
 | cdac_top_parasitic | signoff/cdac.toml | 87.5 fF | 87.5 | 87.5 | 87.5 | 150 fF | 62.5 fF |
-| sampler_droop | signoff/sampler.toml | 0.0024 LSB | 0.0017 | 0.0060 | 0.0048 | 0.1 LSB | 0.094 LSB |
+| sampler_droop | signoff/sampler.toml | 0.0020 LSB | 0.0016 | 0.0058 | 0.0046 | 0.1 LSB | 0.094 LSB |
 | sampler_stress | signoff/sampler.toml | +18.0 mV | +5.3 | +18.1 | +25.8 | 0 V | 5.3 mV |
 
 At typical the eight codes step by exactly 141, so the best-fit line passes through every code.

@@ -705,8 +705,11 @@ not move in hold, and its coupling to vin fell to 0.23 fF. The feedthrough is 0.
 
 With the cdac listed as a cell without a layout, signoff judged sampler_droop as met on the
 schematic and failed it, although the sampler in the bench was the extracted one. The arrays are
-the bench's load, so signoff/sampler.toml reads circuits/cdac.spice through spice.include and lists
-the sampler alone. The cdac's own drawing and configuration will replace this.
+the bench's load, so signoff/sampler.toml first read circuits/cdac.spice through spice.include and
+listed the sampler alone. That schematic had lost its wire estimates, so the load was about 0.58 pF
+lighter than the drawn array. Now that the array is drawn, signoff/sampler.toml lists it with its
+layout, the rows keep cell = "sampler", and both are judged on the extraction (droop 0.0020 to
+0.0058 LSB, stress margin 5.3 to 25.8 mV, build/sampler_cdac_load at 1afbd1b).
 
 ### No drawn slip turns a row
 

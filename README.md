@@ -151,8 +151,10 @@ three block sign-offs and the build, the whole of `.ci/run` came to about 12,900
 clone of 8e183e6 (the same circuits and layouts, only documents and the datasheet script changed)
 gave the same figures in 1862 s of wall time with the machine to itself. There adc took 1032 to
 1076 s of transient and 228 to 258 s of block runs a corner, testmode 1251 and 1170 s, and all of
-CI about 11,500 s of CPU, within the 12,000 s it aims at. The wall time is over 30 minutes in both
-runs and stands in signoff/pending. testmode starts with the four adc runs, as the lock now
+CI about 11,500 s of CPU, within the 12,000 s it aims at. A third, on 1afbd1b (the sampler's sign-off loaded with the
+extracted arrays), gave the same macro figures in 2121 s, with adc at 1251 to 1392 s and testmode
+at 1464 and 1497 s, so the same decks' CPU time moves by up to 30% between runs. The wall time is
+over 30 minutes in every run and stands in signoff/pending. testmode starts with the four adc runs, as the lock now
 orders its row.
 
 Two levers were used, each checked against its figures on the same netlist:

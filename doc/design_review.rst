@@ -586,3 +586,22 @@ runs named in doc/failures.md.
   (cmp_delay), against 0.49 to 0.80 mV on the earlier drawing.
 - DR36: doc/datasheet.md and doc/crossings.md name their runs by commit and by a folder relative to
   the clone.
+
+Power-up
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PU1
+     - From a 0 V supply, the first result after reset is wrong, since the bootstrap capacitors
+       charge only in hold.
+     - minor
+     - No circuit change. The README and datasheet say to discard it.
+     - No project bench powers the macro up.

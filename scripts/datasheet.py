@@ -659,7 +659,9 @@ def pin_rows(run, corners, rtl, analog):
         "vcm": ("VCM", "analog in", f"{vcm}, the DAC's middle level and the input common mode"),
         "vdd": ("VDD, VSS", "supply", supply),
         "clk": ("CLK", "in", f"{clock}, {last_cycle + 1} cycles a conversion"),
-        "rst_n": ("RST_N", "in", "asynchronous reset, active low, released synchronously"),
+        "rst_n": ("RST_N", "in", "asynchronous reset, active low, released synchronously. The "
+                                 "first result after power-up must be discarded (Conversion "
+                                 "frame)"),
         "tm": ("TM", "in", "test mode, taken at the start of each frame"),
         "dtest": ("DTEST", "in", "DAC code held in test mode (0 is held as 1)"),
         "dout": ("DOUT", "out", "result, new at each EOC. In test mode DOUT[0] carries each "
@@ -768,7 +770,11 @@ def write_datasheet(run, output, plots):
              "and gated, so each decision has the low phase of CLK and each DAC step the high "
              "phase.", ""]
     text += table(["cycle", "rising edge", "falling edge"], frame_rows(last_cycle))
-    text += ["", "The clock of each corner run of the adc bench:", ""]
+    text += ["", "After power-up, the first result after RST_N is released is wrong and must be "
+             "discarded. smp is high through reset, and the samplers' bootstrap capacitors are "
+             "charged only in hold, so they are not charged to VDD when the first frame is "
+             "sampled. Later results are valid.", ""]
+    text += ["The clock of each corner run of the adc bench:", ""]
     clock_rows = []
     for corner in corners:
         deck = run.folder / "spec" / "adc" / corner / "adc.sp"

@@ -207,6 +207,10 @@ the row subtracts the units at the corner's value.
 
 The code is 512 + floor((VINP - VINN)/LSB) with LSB = 2 VREF/1024 = 2.93 mV, clipped to 0 and 1023.
 
+After power-up, the first result after RST_N is released is wrong and must be discarded. smp is
+high through reset, and the samplers' bootstrap capacitors are charged only in hold, so they are
+not charged to VDD when the first frame is sampled. Later results are valid.
+
 ## Blocks
 
 | block | file | contents |

@@ -15,7 +15,7 @@ Every figure on this page was read from the run folder `build/signoff/donut_sar`
 | VCM | analog in | 0.75 V, the DAC's middle level and the input common mode |
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C over the corners run |
 | CLK | in | 960 kHz, 45 to 55% duty over the corners run, 12 cycles a conversion |
-| RST_N | in | asynchronous reset, active low, released synchronously |
+| RST_N | in | asynchronous reset, active low, released synchronously. The first result after power-up must be discarded (Conversion frame) |
 | TM | in | test mode, taken at the start of each frame |
 | DTEST[9:0] | in | DAC code held in test mode (0 is held as 1) |
 | DOUT[9:0] | out | result, new at each EOC. In test mode DOUT[0] carries each decision |
@@ -42,6 +42,8 @@ Every flip-flop of sar_ctrl runs on the rising edge of CLK, except the one that 
 | 1 |  | smp falls (sampling instant) |
 | 2 | in test mode the DAC moves to DTEST | cclk rises, decision 9 (MSB) on the held input |
 | 3 to 11 | the last decision is captured and one DAC step is taken | cclk rises, decisions 8 to 0 |
+
+After power-up, the first result after RST_N is released is wrong and must be discarded. smp is high through reset, and the samplers' bootstrap capacitors are charged only in hold, so they are not charged to VDD when the first frame is sampled. Later results are valid.
 
 The clock of each corner run of the adc bench:
 

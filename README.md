@@ -20,9 +20,10 @@ the DAC at a code and puts every comparator decision on DOUT[0], so a tester can
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit b5e9ce5 with an empty HOME
+The figures below are from `.ci/run` on a clean clone of commit 64fc3ab with an empty HOME
 (`signoff run` on signoff/comparator.toml, cdac.toml, sampler.toml and donut_sar.toml, run folders
 build/signoff/comparator, build/signoff/cdac, build/signoff/sampler and build/signoff/donut_sar).
+The macro's values.csv there is identical to the runs on b5e9ce5 and 1afbd1b.
 In those runs the comparator, both arrays and both samplers are their extracted layouts, and the
 drivers are schematics with junction areas and estimated wire loads. signoff labels the macro's
 rows "on the schematic" because the drivers are not drawn. The sndr rows and model_agreement come
@@ -48,7 +49,7 @@ from the model, with its parameters from block runs of the same netlists at the 
 | flow_hold | flow.hold_slack_ns, slow and fast, 5% derate | routed sar_ctrl | 0.114 ns | | | | 0 ns | 0.114 ns |
 
 The drawn blocks' own rows, each on its extracted layout alone (the sampler's rows with the
-extracted arrays as its load, as in the run on the final commit):
+extracted arrays as its load):
 
 | row | configuration | typical | slow | fast | fast_low | limit | worst margin |
 |---|---|---|---|---|---|---|---|
@@ -156,6 +157,15 @@ extracted arrays), gave the same macro figures in 2121 s, with adc at 1251 to 13
 at 1464 and 1497 s, so the same decks' CPU time moves by up to 30% between runs. The wall time is
 over 30 minutes in every run and stands in signoff/pending. testmode starts with the four adc runs, as the lock now
 orders its row.
+
+On a machine of eight 2.0 GHz cores the same decks take 1.25 to 1.8 times their CPU above. There
+`.ci/run` on a clean clone of dff97f7 ended SIGNOFF FAIL, because adc at slow and testmode's first
+seed had not finished within their 45 minutes, while every figure that did come out was the same
+as before. signoff/donut_sar.toml now sets patience = 2, which doubles every time-out. `.ci/run`
+on a clean clone of 64fc3ab on that machine then passed in 3092 s of wall time and about 19,000 s
+of user CPU (the shell's `time`), with adc at 1739 to 1869 s of transient and 355 to 376 s of
+block runs a corner, testmode at 2123 and 2109 s, sndr at 424 (typical) and 431 s (slow), flow at
+316 s and logic at 10.9 s.
 
 Two levers were used, each checked against its figures on the same netlist:
 
@@ -441,11 +451,11 @@ Every part of the specification is built and every binding row is met at its cor
 macro converts on transistors with the extracted comparator, arrays and samplers at all four
 corners, the model agrees with it within 0.72 LSB, the logic has its self-checking testbench, reset
 test and routed flow, and each of the four planted faults turns its item from pass to fail. All
-four configurations end in SIGNOFF PASS in the CI run on b5e9ce5. signoff/pending, which CI
+four configurations end in SIGNOFF PASS in the CI run on 64fc3ab. signoff/pending, which CI
 prints, holds the targets of the comparator's drawing plan that the drawing does not meet (270 fJ,
 so the energy row has 0.24 fJ of margin, logic nets under 2 fF, coupling symmetry within 0.02 fF,
 a vss line between clk and the input straps), the array extraction's met4 over the capm, and CI's
-wall time (1862 s on 8e183e6). The drivers are still schematics, the controller still
+wall time (3092 s on 64fc3ab, on 2.0 GHz cores). The drivers are still schematics, the controller still
 draws 5.72 uW, and the macro's top level is not drawn.
 
 Design failures met so far, with their causes and fixes, are in doc/failures.md, the review of the

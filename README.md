@@ -23,7 +23,7 @@ the DAC at a code and puts every comparator decision on DOUT[0], so a tester can
 The figures below are from `.ci/run` on a clean clone of commit 64fc3ab with an empty HOME
 (`signoff run` on signoff/comparator.toml, cdac.toml, sampler.toml and donut_sar.toml, run folders
 build/signoff/comparator, build/signoff/cdac, build/signoff/sampler and build/signoff/donut_sar).
-The macro's values.csv there is identical to the runs on b5e9ce5 and 1afbd1b.
+Every figure agrees with the runs on b5e9ce5 and 1afbd1b to the digits shown here.
 In those runs the comparator, both arrays and both samplers are their extracted layouts, and the
 drivers are schematics with junction areas and estimated wire loads. signoff labels the macro's
 rows "on the schematic" because the drivers are not drawn. The sndr rows and model_agreement come

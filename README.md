@@ -20,10 +20,10 @@ the DAC at a code and puts every comparator decision on DOUT[0], so a tester can
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 64fc3ab with an empty HOME
+The figures below are from `.ci/run` on a clean clone of commit a5d9bfd with an empty HOME
 (`signoff run` on signoff/comparator.toml, cdac.toml, sampler.toml and donut_sar.toml, run folders
 build/signoff/comparator, build/signoff/cdac, build/signoff/sampler and build/signoff/donut_sar).
-Every figure agrees with the runs on b5e9ce5 and 1afbd1b to the digits shown here.
+Every figure agrees with the runs on b5e9ce5, 1afbd1b and 64fc3ab to the digits shown here.
 In those runs the comparator, both arrays and both samplers are their extracted layouts, and the
 drivers are schematics with junction areas and estimated wire loads. signoff labels the macro's
 rows "on the schematic" because the drivers are not drawn. The sndr rows and model_agreement come
@@ -154,8 +154,8 @@ gave the same figures in 1862 s of wall time with the machine to itself. There a
 1076 s of transient and 228 to 258 s of block runs a corner, testmode 1251 and 1170 s, and all of
 CI about 11,500 s of CPU, within the 12,000 s it aims at. A third, on 1afbd1b (the sampler's sign-off loaded with the
 extracted arrays), gave the same macro figures in 2121 s, with adc at 1251 to 1392 s and testmode
-at 1464 and 1497 s, so the same decks' CPU time moves by up to 30% between runs. The wall time is
-over 30 minutes in every run and stands in signoff/pending. testmode starts with the four adc runs, as the lock now
+at 1464 and 1497 s, so the same decks' CPU time moves by up to 30% between runs. The wall time was
+over 30 minutes in each of these runs and stands in signoff/pending. testmode starts with the four adc runs, as the lock now
 orders its row.
 
 On a machine of eight 2.0 GHz cores the same decks take 1.25 to 1.8 times their CPU above. There
@@ -166,6 +166,13 @@ on a clean clone of 64fc3ab on that machine then passed in 3092 s of wall time a
 of user CPU (the shell's `time`), with adc at 1739 to 1869 s of transient and 355 to 376 s of
 block runs a corner, testmode at 2123 and 2109 s, sndr at 424 (typical) and 431 s (slow), flow at
 316 s and logic at 10.9 s.
+
+On a machine of eight AMD EPYC cores, `.ci/run` on a clean clone of a5d9bfd (the same circuits,
+layouts and time-outs) passed in 1591 s of wall time and about 9,800 s of user CPU, with adc at 852
+to 999 s of transient and 178 to 193 s of block runs a corner, testmode at 1059 and 999 s, sndr at
+223 (typical) and 220 s (slow), flow at 170 s and logic at 6.1 s (cpu_s of each run's command.log).
+That run is the only one inside 30 minutes, so the wall time depends on the machine and stays in
+signoff/pending.
 
 Two levers were used, each checked against its figures on the same netlist:
 
@@ -451,11 +458,11 @@ Every part of the specification is built and every binding row is met at its cor
 macro converts on transistors with the extracted comparator, arrays and samplers at all four
 corners, the model agrees with it within 0.72 LSB, the logic has its self-checking testbench, reset
 test and routed flow, and each of the four planted faults turns its item from pass to fail. All
-four configurations end in SIGNOFF PASS in the CI run on 64fc3ab. signoff/pending, which CI
+four configurations end in SIGNOFF PASS in the CI run on a5d9bfd. signoff/pending, which CI
 prints, holds the targets of the comparator's drawing plan that the drawing does not meet (270 fJ,
 so the energy row has 0.24 fJ of margin, logic nets under 2 fF, coupling symmetry within 0.02 fF,
 a vss line between clk and the input straps), the array extraction's met4 over the capm, and CI's
-wall time (3092 s on 64fc3ab, on 2.0 GHz cores). The drivers are still schematics, the controller still
+wall time (1591 s on a5d9bfd, but 1862 to 3092 s on earlier runs and slower machines). The drivers are still schematics, the controller still
 draws 5.72 uW, and the macro's top level is not drawn.
 
 Design failures met so far, with their causes and fixes, are in doc/failures.md, the review of the

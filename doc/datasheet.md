@@ -4,7 +4,7 @@ donut-sar is a 10-bit, 80 kS/s differential SAR ADC hard macro for SKY130. It sa
 
 At the typical corner the macro draws 6.792 uW from its supply and reference pins (adc bench, typical).
 
-Every figure on this page was read from the run folder `build/signoff/donut_sar` of a clone by scripts/datasheet.py. The folder is from commit b5e9ce5b045e (report.json records none, so it is `git rev-parse HEAD` of the work tree that holds the folder, read when this page was written). It holds runs of adc, cmp_energy, cmp_noise, cmp_offset, flow, logic, sndr, testmode. A figure the folder lacks is printed as "not run", and a run that printed none as "no figure".
+Every figure on this page was read from the run folder `build/signoff/donut_sar` of a clone by scripts/datasheet.py. The folder is from commit a5d9bfd7b6cb (report.json records none, so it is `git rev-parse HEAD` of the work tree that holds the folder, read when this page was written). It holds runs of adc, cmp_energy, cmp_noise, cmp_offset, flow, logic, sndr, testmode. A figure the folder lacks is printed as "not run", and a run that printed none as "no figure".
 
 ## Pins
 
@@ -180,7 +180,7 @@ The arrays and samplers are drawn like the comparator, each signed off on its ow
 | block | run | area | extracted wiring | DRC | LVS | own row at the corners | verdict |
 |---|---|---|---|---|---|---|---|
 | cdac | `build/signoff/cdac` | 15422 um2 | 1185 fF | pass | pass | 87.52 to 87.52 fF (cdac_top_parasitic) | PASS |
-| sampler | `build/signoff/sampler` | 1053 um2 | 102 fF | pass | pass | 0.001653 to 0.006007 LSB (sampler_droop) | PASS |
+| sampler | `build/signoff/sampler` | 1053 um2 | 102 fF | pass | pass | 0.001625 to 0.00578 LSB (sampler_droop) | PASS |
 
 ## Capacitor array
 
@@ -211,15 +211,15 @@ The whole top plate beyond its units and element couplings, as the model takes i
 
 ## CPU time
 
-The CPU time of each run, one ngspice thread a run, as the command benches print it (cpu_s). The decks print none. report.json gives 1768 s of wall time for the whole spec check and no time for a single bench.
+The CPU time of each run, one ngspice thread a run, as the command benches print it (cpu_s). The decks print none. report.json gives 1206 s of wall time for the whole spec check and no time for a single bench.
 
 | bench | typical | slow | fast | fast_low |
 |---|---|---|---|---|
-| adc | 1320 s | 1335 s | 1272 s | 1276 s |
+| adc | 895.5 s | 998.9 s | 852.1 s | 873.9 s |
 | cmp_energy | not recorded | not recorded | not recorded | not recorded |
 | cmp_noise | not recorded | not recorded | not recorded | not recorded |
 | cmp_offset | not recorded (40 samples) | not run | not run | not run |
-| flow | 187.1 s | not run | not run | not run |
-| logic | 6.8 s | not run | not run | not run |
-| sndr | 240.7 s | 244.2 s | not run | not run |
-| testmode | 1382 s, 1371 s | not run | not run | not run |
+| flow | 169.5 s | not run | not run | not run |
+| logic | 6.1 s | not run | not run | not run |
+| sndr | 222.5 s | 219.9 s | not run | not run |
+| testmode | 1059 s, 999 s | not run | not run | not run |

@@ -171,8 +171,10 @@ On a machine of eight AMD EPYC cores, `.ci/run` on a clean clone of a5d9bfd (the
 layouts and time-outs) passed in 1591 s of wall time and about 9,800 s of user CPU, with adc at 852
 to 999 s of transient and 178 to 193 s of block runs a corner, testmode at 1059 and 999 s, sndr at
 223 (typical) and 220 s (slow), flow at 170 s and logic at 6.1 s (cpu_s of each run's command.log).
-That run is the only one inside 30 minutes, so the wall time depends on the machine and stays in
-signoff/pending.
+A second run there, on a clean clone of 4f0c47c (only documents changed), gave the same values.csv
+for all four configurations in 1918 s of wall time and about 11,500 s of user CPU, with adc at 1051
+to 1195 s of transient and testmode at 1298 and 1246 s. The run on a5d9bfd is the only one inside
+30 minutes, so the wall time depends on the machine and its load and stays in signoff/pending.
 
 Two levers were used, each checked against its figures on the same netlist:
 

@@ -155,26 +155,20 @@ gave the same figures in 1862 s of wall time with the machine to itself. There a
 CI about 11,500 s of CPU, within the 12,000 s it aims at. A third, on 1afbd1b (the sampler's sign-off loaded with the
 extracted arrays), gave the same macro figures in 2121 s, with adc at 1251 to 1392 s and testmode
 at 1464 and 1497 s, so the same decks' CPU time moves by up to 30% between runs. The wall time was
-over 30 minutes in each of these runs and stands in signoff/pending. testmode starts with the four adc runs, as the lock now
+over 30 minutes in each of these runs. testmode starts with the four adc runs, as the lock now
 orders its row.
 
-On a machine of eight 2.0 GHz cores the same decks take 1.25 to 1.8 times their CPU above. There
-`.ci/run` on a clean clone of dff97f7 ended SIGNOFF FAIL, because adc at slow and testmode's first
-seed had not finished within their 45 minutes, while every figure that did come out was the same
-as before. signoff/donut_sar.toml now sets patience = 2, which doubles every time-out. `.ci/run`
-on a clean clone of 64fc3ab on that machine then passed in 3092 s of wall time and about 19,000 s
-of user CPU (the shell's `time`), with adc at 1739 to 1869 s of transient and 355 to 376 s of
-block runs a corner, testmode at 2123 and 2109 s, sndr at 424 (typical) and 431 s (slow), flow at
-316 s and logic at 10.9 s.
-
-On a machine of eight AMD EPYC cores, `.ci/run` on a clean clone of a5d9bfd (the same circuits,
-layouts and time-outs) passed in 1591 s of wall time and about 9,800 s of user CPU, with adc at 852
-to 999 s of transient and 178 to 193 s of block runs a corner, testmode at 1059 and 999 s, sndr at
-223 (typical) and 220 s (slow), flow at 170 s and logic at 6.1 s (cpu_s of each run's command.log).
-A second run there, on a clean clone of 4f0c47c (only documents changed), gave the same values.csv
-for all four configurations in 1918 s of wall time and about 11,500 s of user CPU, with adc at 1051
-to 1195 s of transient and testmode at 1298 and 1246 s. The run on a5d9bfd is the only one inside
-30 minutes, so the wall time depends on the machine and its load and stays in signoff/pending.
+On other machines of eight cores the same decks took other times. On 2.0 GHz Xeon cores they took
+1.25 to 1.8 times the CPU above, and `.ci/run` on a clean clone of dff97f7 ended SIGNOFF FAIL,
+because adc at slow and testmode's first seed had not finished within their 45 minutes, while every
+figure that did come out was unchanged. signoff/donut_sar.toml therefore sets patience = 2, which
+doubles every time-out, and 64fc3ab then passed there in 3092 s (about 19,000 s of user CPU; adc at
+1739 to 1869 s of transient and 355 to 376 s of block runs a corner, testmode at 2123 and 2109 s).
+On AMD EPYC cores, a5d9bfd passed in 1591 s and 4f0c47c in 1918 s, with the same values.csv in all
+four configurations (about 9,800 and 11,500 s of user CPU; adc at 852 to 1195 s of transient and
+178 to 220 s of block runs a corner, testmode at 999 to 1298 s; the datasheet's CPU table is
+a5d9bfd's). Only the run on a5d9bfd finished inside 30 minutes, so CI's wall time stays in
+signoff/pending.
 
 Two levers were used, each checked against its figures on the same netlist:
 

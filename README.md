@@ -164,11 +164,12 @@ because adc at slow and testmode's first seed had not finished within their 45 m
 figure that did come out was unchanged. signoff/donut_sar.toml therefore sets patience = 2, which
 doubles every time-out, and 64fc3ab then passed there in 3092 s (about 19,000 s of user CPU; adc at
 1739 to 1869 s of transient and 355 to 376 s of block runs a corner, testmode at 2123 and 2109 s).
-On AMD EPYC cores, a5d9bfd passed in 1591 s and 4f0c47c in 1918 s, with the same values.csv in all
-four configurations (about 9,800 and 11,500 s of user CPU; adc at 852 to 1195 s of transient and
-178 to 220 s of block runs a corner, testmode at 999 to 1298 s; the datasheet's CPU table is
-a5d9bfd's). Only the run on a5d9bfd finished inside 30 minutes, so CI's wall time stays in
-signoff/pending.
+On AMD EPYC cores, a5d9bfd passed in 1591 s, 4f0c47c in 1918 s and 1a3639f in 2371 s, with the
+same values.csv in all four configurations (about 9,800, 11,500 and 15,100 s of user CPU; adc at
+852 to 1603 s of transient and 178 to 274 s of block runs a corner, testmode at 999 to 1788 s; the
+datasheet's CPU table is a5d9bfd's). The same deck's CPU time thus moved by up to 76% between runs
+on that machine (adc at typical 895 and 1573 s). Only the run on a5d9bfd finished inside 30
+minutes, so CI's wall time stays in signoff/pending.
 
 Two levers were used, each checked against its figures on the same netlist:
 
